@@ -1,0 +1,54 @@
+.subckt ota1 inp inn outp outn cmo cmi vcm ib vdd vss
+
+* bias
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA unit, long for matching
+xmnb vbp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 2 uA for the load bias
+xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.3 l=14 ad=2.987 as=2.987 pd=21.18 ps=21.18 $ load current over three, trimmed for the cmfb centre
+
+* first stage
+* The cmfb steers part of the tail, not the loads, because the long load devices
+* would put a pole near 1 MHz on cmi. Tail noise is common mode.
+xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
+xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
+xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
+xmt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
+xmtc1 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb share of the tail, 4 uA nominal
+xmtc2 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb share of the tail, 4 uA nominal
+xm1a d1a inp tail vss sky130_fd_pr__nfet_01v8 w=270 l=1.5 ad=78.3 as=78.3 pd=540.58 ps=540.58 $ 405 um2 for flicker noise and offset, weak inversion
+xm1b d1b inn tail vss sky130_fd_pr__nfet_01v8 w=270 l=1.5 ad=78.3 as=78.3 pd=540.58 ps=540.58 $ 405 um2 for flicker noise and offset, weak inversion
+xm3a d1a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 420 um2, low gm against the pair
+xm3b d1b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 420 um2, low gm against the pair
+
+* second stage
+xm5a outp d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA, short for gm against the load
+xm5b outn d1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA, short for gm against the load
+xm6a outp ib vss vss sky130_fd_pr__nfet_01v8 w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 uA, long for output resistance
+xm6b outn ib vss vss sky130_fd_pr__nfet_01v8 w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 uA, long for output resistance
+
+* miller compensation
+xrza d1a za vss sky130_fd_pr__res_high_po w=1 l=27 $ nulling resistor, zero near the second pole
+xrzb d1b zb vss sky130_fd_pr__res_high_po w=1 l=27 $ nulling resistor, zero near the second pole
+xcca za outp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, about 7 MHz loop crossing at typical
+xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, about 7 MHz loop crossing at typical
+
+* output common-mode sense
+xrcma outp cms vss sky130_fd_pr__res_high_po w=0.5 l=768 $ 500 kohm, narrow to keep its substrate capacitance low
+xrcmb outn cms vss sky130_fd_pr__res_high_po w=0.5 l=768 $ 500 kohm, narrow to keep its substrate capacitance low
+xccma outp cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the sense divider flat at the cmfb crossing
+xccmb outn cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the sense divider flat at the cmfb crossing
+
+* common-mode amplifier, cmo falls as the output common mode rises
+xmct ctail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 2 uA tail
+xmc1 ca cms ctail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm
+xmc2 cb vcm ctail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm
+xmca ca ca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA diode loads
+xmcb cb cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA diode loads
+xmcm1 cmo cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 2 uA into the tail control
+xmcm2 cmo cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 2 uA into the tail control
+xmcd cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode, fast pole on cmo
+
+cwd1a d1a vss 10f $ wire
+cwd1b d1b vss 10f $ wire
+cwoutp outp vss 10f $ wire
+cwoutn outn vss 10f $ wire
+.ends ota1

@@ -1,0 +1,108 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "synth"))
+
+import loop  # noqa: E402
+
+TOLERANCE = 0.01
+DEVICE = re.compile(r"^(x\w+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s+(.*)$")
+
+
+def kit_devices(path):
+    devices = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("$")[0].strip()
+        if not line.lower().startswith("x") or "sky130_fd_pr__" not in line:
+            continue
+        match = DEVICE.match(line)
+        if not match:
+            raise ValueError(f"{path}:{number}: unreadable device line")
+        name, nodes, model, rest = match.groups()
+        values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", rest))
+        if "w" not in values or "l" not in values:
+            raise ValueError(f"{path}:{number}: {name} has no w or l")
+        devices[name] = (nodes.split(), model, float(values["w"]), float(values["l"]))
+    return devices
+
+
+def chain_resistance(devices, prefix):
+    units = [value for name, value in devices.items() if re.fullmatch(prefix + r"\d*", name)]
+    if not units:
+        raise ValueError(f"no resistor named {prefix}")
+    return sum(loop.resistance(length, width=width) for _, model, width, length in units
+               if model.endswith("res_high_po"))
+
+
+def bank_capacitance(devices, prefix):
+    units = [value for name, value in devices.items() if re.fullmatch(prefix + r"\d*", name)]
+    if not units:
+        raise ValueError(f"no capacitor named {prefix}")
+    for _, model, width, length in units:
+        assert model.endswith("cap_mim_m3_1") and width == length
+    return sum(loop.capacitance(width) for _, _, width, _ in units)
+
+
+@pytest.fixture(scope="module")
+def figures():
+    return loop.synthesise()
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    return {name: kit_devices(ROOT / "spice" / f"{name}.spice") for name in ("integ1", "integ2", "summer")}
+
+
+PARTS = [
+    ("integ1", "xrinp", "xrinn", "rin_ohm", chain_resistance),
+    ("integ1", "xrdacp", "xrdacn", "rdac_ohm", chain_resistance),
+    ("integ1", "xc1p", "xc1n", "c1_farad", bank_capacitance),
+    ("integ2", "xr2p", "xr2n", "r2_ohm", chain_resistance),
+    ("integ2", "xc2p", "xc2n", "c2_farad", bank_capacitance),
+    ("summer", "xr1sp", "xr1sn", "r1s_ohm", chain_resistance),
+    ("summer", "xr2sp", "xr2sn", "r2s_ohm", chain_resistance),
+    ("summer", "xr0p", "xr0n", "r0_ohm", chain_resistance),
+]
+
+
+@pytest.mark.parametrize("cell, positive, negative, figure, total", PARTS)
+def test_netlist_matches_synthesis(figures, netlists, cell, positive, negative, figure, total):
+    devices = netlists[cell]
+    built = total(devices, positive)
+    assert built == pytest.approx(figures[figure], rel=TOLERANCE)
+    assert total(devices, negative) == pytest.approx(built, rel=1e-9)
+
+
+def test_known_resistor_and_capacitor():
+    # 100 squares of res_high_po and a 50 um MIM square, against hand figures from the kit's equations
+    body = 325.0 * (99.0 + 0.247) / 0.999 * (1 + 0.514e-3 * -3 + 0.122e-5 * 9)
+    head = 345.8312 / (0.999 + 0.1558)
+    assert loop.resistance(99.0) == pytest.approx(body + head, rel=1e-9)
+    assert loop.capacitance(50.0) == pytest.approx(2e-15 * 50.15**2, rel=1e-9)
+
+
+def test_series_units_add_and_a_factor_of_two_shows(tmp_path):
+    deck = tmp_path / "cell.spice"
+    deck.write_text("xra a b vss sky130_fd_pr__res_high_po w=1 l=100\n"
+                    "xrb b c vss sky130_fd_pr__res_high_po w=1 l=100\n"
+                    "xr a c vss sky130_fd_pr__res_high_po w=1 l=200\n")
+    devices = kit_devices(deck)
+    assert chain_resistance(devices, "xr") == pytest.approx(loop.resistance(200.0))
+    assert chain_resistance(devices, "xra") + chain_resistance(devices, "xrb") == pytest.approx(
+        loop.resistance(200.0), rel=TOLERANCE)
+    assert chain_resistance(devices, "xr") != pytest.approx(2 * loop.resistance(200.0), rel=TOLERANCE)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    deck = tmp_path / "bad.spice"
+    deck.write_text("xra a b vss sky130_fd_pr__res_high_po w=1\n")
+    with pytest.raises(ValueError):
+        kit_devices(deck)
+    with pytest.raises(ValueError):
+        chain_resistance({}, "xrin")
+    with pytest.raises(FileNotFoundError):
+        kit_devices(tmp_path / "missing.spice")
