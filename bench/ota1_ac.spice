@@ -25,8 +25,6 @@ rdp dac_source dacp 50
 rdn dac_source dacn 50
 
 * integ1 with both loops opened for injection
-* Neither integrator has dc feedback in this bench, so the operating point rests
-* on the symmetry of the nominal circuit. Do not run it with mismatch samples.
 xi1 vinp vinn dacp dacn vgp vgn cfp cfn x1p x1n cmo cmi vcm ib1 vdd vss integ1
 vip vgp cfp dc 0 ac 0
 vin cfn vgn dc 0 ac 0
@@ -35,8 +33,24 @@ iin vgn 0 dc 0 ac 0
 vic cmi cmo dc 0 ac 0
 iic 0 cmi dc 0 ac 0
 
+* Neither integrator has dc feedback of its own, so without these resistors the
+* operating point rests on symmetry and 0.2 mV of offset rails x1 at a slow corner.
+* They sit across the capacitors, behind the injection sources, and put their
+* poles near 0.8 kHz for c1 and 10 kHz for c2, far below the loop crossing.
+* Across c2 it is 4 Mohm, not 1 Mohm: at 1 Mohm a third of x2's common mode
+* reaches ota2's input pair, and at -20 C the op settles with the tail
+* starved and both outputs near 0.03 V.
+rf1p cfp x1p 10meg noisy=0
+rf1n cfn x1n 10meg noisy=0
+
 * next stages as loads
 xi2 x1p x1n vg2p vg2n vg2p vg2n x2p x2n cm2 cm2 vcm ib2 vdd vss integ2
+rf2p vg2p x2p 4meg noisy=0
+rf2n vg2n x2n 4meg noisy=0
+
+* The op starts the integrator outputs at vcm; from zero it takes gmin
+* stepping at every analysis, ten times as long.
+.nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
 xsum x1p x1n x2p x2n dacp dacn sump sumn vss summer
 xcomp sump sumn clk bit bitb vdd vss comparator
 vclk clk_source 0 0
@@ -51,75 +65,53 @@ xotan ninp ninn noutp noutn ncm ncm vcm2 ib3 vdd vss ota1
 vnt ninp 0 dc 0.9 ac 0
 rnf noutp ninn 1g noisy=0
 cnf ninn 0 1
+* From zero the op can land the follower in its state with both outputs at the
+* rails (ss, res low, -20 C), so it starts from the operating point instead.
+.nodeset v(noutp)=0.9 v(noutn)=0.9
 
+.include $ROOT/bench/loop_gain_figures.spice
+
+* headroom and noise at the operating point that the loop gain checked
 .control
-save vgp vgn cfp cfn cmi cmo i(vip) i(vin) i(vic) xi1.xota.d1a xi1.xota.d1b xi1.xota.tail
+if ($?on_point)
+  save xi1.xota.d1a xi1.xota.d1b xi1.xota.tail noutp noutn vcm2
+  op
+  let vds_a = v(xi1.xota.d1a) - v(xi1.xota.tail)
+  let vds_b = v(xi1.xota.d1b) - v(xi1.xota.tail)
+  let pair_vds_mv = 1000*(vds_a + vds_b - abs(vds_a - vds_b))/2
+  print pair_vds_mv
 
-op
-let vds_a = v(xi1.xota.d1a) - v(xi1.xota.tail)
-let vds_b = v(xi1.xota.d1b) - v(xi1.xota.tail)
-let pair_vds_mv = 1000*(vds_a + vds_b - abs(vds_a - vds_b))/2
-print pair_vds_mv
-
-* differential loop, voltage then current injection
-alter @vip[acmag] = 1
-alter @vin[acmag] = 1
-ac dec 40 10 1g
-let tv = -(v(cfp) - v(cfn))/(v(vgp) - v(vgn))
-alter @vip[acmag] = 0
-alter @vin[acmag] = 0
-alter @iip[acmag] = 1
-alter @iin[acmag] = 1
-ac dec 40 10 1g
-let iy = i(vip) + i(vin)
-let ti = iy/(2 - iy)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-* x2 feeds back into x1 through the summer below a few kilohertz, so the loop
-* gain may cross unity there as well. The last falling crossing is the one taken.
-meas ac ugf when tdb=0 fall=last
-meas ac phu find tph when tdb=0 fall=last
-let ugf_mhz = ugf/1e6
-* phase folded into (-360, 0] before the margin is taken
-let pm_deg = 180 + phu - 360*ceil(phu/360)
-print ugf_mhz pm_deg
-
-* common-mode loop
-alter @iip[acmag] = 0
-alter @iin[acmag] = 0
-alter @vic[acmag] = 1
-ac dec 40 10 1g
-let cmtv = -v(cmo)/v(cmi)
-alter @vic[acmag] = 0
-alter @iic[acmag] = 1
-ac dec 40 10 1g
-let cmti = i(vic)/(1 - i(vic))
-let cmt = (ac3.cmtv*cmti - 1)/(ac3.cmtv + cmti + 2)
-let cmdb = db(cmt)
-let cmph = 180/pi*cph(cmt)
-meas ac cmugf when cmdb=0 fall=last
-meas ac cmphu find cmph when cmdb=0 fall=last
-* phase folded into (-360, 0] before the margin is taken
-let cmfb_pm_deg = 180 + cmphu - 360*ceil(cmphu/360)
-let cmfb_ugf_mhz = cmugf/1e6
-print cmfb_pm_deg cmfb_ugf_mhz
-alter @iic[acmag] = 0
+* The follower that holds the noise ota also has a state with its outputs at
+* the rails, so its outputs are checked the same way as the integrators'.
+  unset noise_ota_on_point
+  let noise_ota_diff = v(noutp) - v(noutn)
+  let noise_ota_cm = (v(noutp) + v(noutn))/2 - v(vcm2)
+  let noise_ota_off = (abs(noise_ota_diff) ge 0.5) or (abs(noise_ota_cm) ge 0.1)
+  if noise_ota_off
+    echo "ota1_ac: noise ota outputs off their operating point, no noise density"
+    echo "ota1_ac: $&noise_ota_diff V differential, $&noise_ota_cm V common mode from vcm"
+  else
+    set noise_ota_on_point
+  end
 
 * noise in the signal band, referred to the modulator input
 * noise saves its own vectors only when every node is saved
-save all
-alter @vsp[acmag] = 1
-noise v(x1p, x1n) vsp dec 20 23 4k
-let noise_in_uv = 1e6*inoise_total
-print noise_in_uv
+  save all
+  alter @vsp[acmag] = 1
+  noise v(x1p, x1n) vsp dec 20 23 4k
+  let noise_in_uv = 1e6*inoise_total
+  print noise_in_uv
+  alter @vsp[acmag] = 0
 
 * ota1 input noise density
-alter @vnt[acmag] = 1
-noise v(noutp, noutn) vnt lin 2 1k 200k
-setplot previous
-let ota_noise_1k_nv = 1e9*inoise_spectrum[0]
-let ota_noise_white_nv = 1e9*inoise_spectrum[1]
-print ota_noise_1k_nv ota_noise_white_nv
+  if ($?noise_ota_on_point)
+    alter @vnt[acmag] = 1
+    noise v(noutp, noutn) vnt lin 2 1k 200k
+    setplot previous
+    let ota_noise_1k_nv = 1e9*inoise_spectrum[0]
+    let ota_noise_white_nv = 1e9*inoise_spectrum[1]
+    print ota_noise_1k_nv ota_noise_white_nv
+  end
+end
 .endc
 .end

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits. They worked concrete cases by
 hand and with short calculations of the sampled loop, and ran no circuit
-simulation. A second reading of the plan added the noise case R1. The table
+simulation. A second reading of the plan added the noise case R1, and a
+review of the first cut, with its benches run at crossings outside the locked
+corners and the kit's Magic generators tried, added R2 to R10. The table
 keeps each failing case, the fix taken and the test or run that covers it.
 Where the covering part is not built yet, its row in ``signoff/pending`` says
 so.
@@ -103,3 +105,83 @@ so.
        first integrator (Rin, Rdac and the DAC connected) referred to the
        differential input by .noise.
      - ``noise_in_uv`` from ``ota1_ac``; the model (pending)
+   * - R2
+     - Magic's generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and
+       5.73 um and MIM units of at most 30 um square. Asked for a 49 um unit
+       the generator drew 30 um (1.8 pF instead of 4.87 pF), and a 1.0 um
+       resistor came out 0.69 um wide.
+     - serious
+     - Every resistor names its width subcircuit (1.41 um for Rin and Rdac,
+       0.69 um for R2, the summer, the bias divider and the nulling
+       resistors, 0.35 um for the CMFB sense), and every MIM larger than
+       30 um is split into units (C1 12 units of 28.35 um a side, C2 3 of
+       26.2 um, OTA1's Miller capacitor 2 of 26.83 um). Time constants and
+       ratios are kept, and the synthesis prints the unit counts and lengths.
+     - ``tests/test_netlist_values.py`` against ``synth/loop.py``; the drawn
+       core's LVS; every row rerun
+   * - R3
+     - At ss, 1.62 V, 85 C with res and cap low, ota2_ac printed no figure,
+       because neither integrator has DC feedback in the loop-gain benches
+       and the operating point rests on symmetry.
+     - serious
+     - 10 MOhm across each C1 and 4 MOhm across each C2 in both AC benches,
+       and no loop figure when an OTA output is more than 0.5 V differential
+       or 0.1 V common mode off its operating point. 1 MOhm across C2 let
+       OTA2 settle in a latched state when cold, see the design notes.
+     - ``tests/test_ota1_ac_input_offset.py`` (0.5 mV in series with one
+       OTA1 input); ``tests/test_loop_gain_figures.py``; the crossing run
+   * - R4
+     - summer.spice gave no reason beside its devices, and each one-unit tail
+       line of OTA1 read "four units, 8 uA".
+     - minor
+     - A reason beside every device.
+     - read in the netlists
+   * - R5
+     - The loop-gain read-out, the offset read-out and the comparator error
+       count had no committed known-answer tests.
+     - serious
+     - The read-outs are include files shared by the benches, with stub
+       decks of ideal elements: a loop of known crossing and margin, the
+       same loop with its sign swapped, a known offset of both signs, known
+       wrong decisions early and late, and missing vectors. The tests found a
+       counting fault in the comparator bench, which charged one wrong
+       decision twice.
+     - ``tests/test_loop_gain_figures.py``,
+       ``tests/test_offset_figures.py``,
+       ``tests/test_comparator_figures.py``
+   * - R6
+     - With integ1 listed in place of ota1, OTA1 alone in ota1_ac and in
+       integ1's LVS would have no subcircuit.
+     - serious
+     - ota1 stays a listed cell for the bench that measures it alone, and
+       integ1's schematic is integ1.spice with ota1.spice.
+     - ``ota1_ac`` at every corner; ``lvs`` in ``signoff/integ1.toml``
+   * - R7
+     - The OTA1 compensation patch no longer applied after R2, and would
+       change only the schematic once ota1_pm is simulated on the extracted
+       core.
+     - serious
+     - The compensation slip is planted in OTA2, which stays schematic, and
+       is aimed at ota2_pm.
+     - ``ota2_nulling_resistor_shorted`` fault
+   * - R8
+     - The start-up from the rails, a mismatch row and the extracted core
+       would take CI past 30 minutes.
+     - serious
+     - startup_rail is a 60 us deck of its own, the density mismatch row
+       takes 3 samples at each input at typical, and the CPU time of one
+       modulator run and the CI wall time are recorded in the design notes.
+     - ``startup_rail`` and ``density_mismatch`` rows; design notes
+   * - R10
+     - A -6 dBFS tone record of 8192 clocks through the transistor modulator
+       read 77.3 to 80.3 dB SNDR depending on the solver settings, against
+       81.7 dB for the ideal sampled loop, with HD2 at -87.6 dBc.
+     - serious
+     - The DAC's rising and falling differential edges were measured 0.1 to
+       0.14 ns apart, because bitb came one inverter after bit. The output
+       flip-flop's slave now writes both nodes at once. A single 8192-clock
+       record of the ideal loop itself spreads from 77.6 to 84.7 dB with the
+       tone's phase, so single records are compared at equal phase and the
+       remaining gap stays listed, see the design notes.
+     - ``make tone`` records in the design notes; ``tone-record`` in
+       ``signoff/pending``

@@ -8,14 +8,18 @@ xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.3 l=14 ad=2.987 as=2.987 p
 * first stage
 * The cmfb steers part of the tail, not the loads, because the long load devices
 * would put a pole near 1 MHz on cmi. Tail noise is common mode.
-xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
-xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
-xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
-xmt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 8 uA of the tail
-xmtc1 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb share of the tail, 4 uA nominal
-xmtc2 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb share of the tail, 4 uA nominal
-xm1a d1a inp tail vss sky130_fd_pr__nfet_01v8 w=270 l=1.5 ad=78.3 as=78.3 pd=540.58 ps=540.58 $ 405 um2 for flicker noise and offset, weak inversion
-xm1b d1b inn tail vss sky130_fd_pr__nfet_01v8 w=270 l=1.5 ad=78.3 as=78.3 pd=540.58 ps=540.58 $ 405 um2 for flicker noise and offset, weak inversion
+xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA mirror unit, first of four
+xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, second unit
+xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, third unit
+xmt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, fourth unit, 8 uA fixed tail in all
+xmtc1 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA copy of the cmfb diode, half the steered share
+xmtc2 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ other half, 4 uA steered in all
+* Each side of the pair is split in two halves that sit on the diagonals of a
+* common-centroid quad, so a linear gradient cancels across the pair.
+xm1a1 d1a inp tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ half of 405 um2, flicker noise and offset, weak inversion
+xm1a2 d1a inp tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other diagonal
+xm1b1 d1b inn tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ half of 405 um2, flicker noise and offset, weak inversion
+xm1b2 d1b inn tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other diagonal
 xm3a d1a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 420 um2, low gm against the pair
 xm3b d1b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 420 um2, low gm against the pair
 
@@ -26,14 +30,22 @@ xm6a outp ib vss vss sky130_fd_pr__nfet_01v8 w=128 l=8 ad=37.12 as=37.12 pd=256.
 xm6b outn ib vss vss sky130_fd_pr__nfet_01v8 w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 uA, long for output resistance
 
 * miller compensation
-xrza d1a za vss sky130_fd_pr__res_high_po w=1 l=27 $ nulling resistor, zero near the second pole
-xrzb d1b zb vss sky130_fd_pr__res_high_po w=1 l=27 $ nulling resistor, zero near the second pole
-xcca za outp sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, about 7 MHz loop crossing at typical
-xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, about 7 MHz loop crossing at typical
+xrza d1a za vss sky130_fd_pr__res_high_po_0p69 l=18.31 $ 9.15 kohm nulling resistor, zero near the second pole
+xrzb d1b zb vss sky130_fd_pr__res_high_po_0p69 l=18.31 $ 9.15 kohm nulling resistor, zero near the second pole
+xcca1 za outp sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83 $ 1.46 pF, half of 2.9 pF for about 7 MHz loop crossing
+xcca2 za outp sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83 $ second half, the kit draws 30 um units at most
+xccb1 zb outn sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83 $ 1.46 pF, half of 2.9 pF for about 7 MHz loop crossing
+xccb2 zb outn sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83 $ second half, the kit draws 30 um units at most
 
 * output common-mode sense
-xrcma outp cms vss sky130_fd_pr__res_high_po w=0.5 l=768 $ 500 kohm, narrow to keep its substrate capacitance low
-xrcmb outn cms vss sky130_fd_pr__res_high_po w=0.5 l=768 $ 500 kohm, narrow to keep its substrate capacitance low
+xrcma1 outp cma1 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm, narrowest bar for low substrate capacitance
+xrcma2 cma1 cma2 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 513 kohm a side in four units
+xrcma3 cma2 cma3 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
+xrcma4 cma3 cms vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
+xrcmb1 outn cmb1 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm, narrowest bar for low substrate capacitance
+xrcmb2 cmb1 cmb2 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 513 kohm a side in four units
+xrcmb3 cmb2 cmb3 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
+xrcmb4 cmb3 cms vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
 xccma outp cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the sense divider flat at the cmfb crossing
 xccmb outn cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the sense divider flat at the cmfb crossing
 
@@ -46,9 +58,4 @@ xmcb cb cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xmcm1 cmo cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 2 uA into the tail control
 xmcm2 cmo cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 2 uA into the tail control
 xmcd cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode, fast pole on cmo
-
-cwd1a d1a vss 10f $ wire
-cwd1b d1b vss 10f $ wire
-cwoutp outp vss 10f $ wire
-cwoutn outn vss 10f $ wire
 .ends ota1

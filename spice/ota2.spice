@@ -9,11 +9,11 @@ xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.3 l=10 ad=2.407 as=2.407 pd
 * first stage
 * The cmfb steers part of the tail, not the loads, because the long load devices
 * would put a pole near 1 MHz on cmi. Tail noise is common mode.
-xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3 uA of the tail
-xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3 uA of the tail
-xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3 uA of the tail
-xmtc1 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb share of the tail, 2 uA nominal
-xmtc2 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cmfb share of the tail, 2 uA nominal
+xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA mirror unit, first of three
+xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, second unit
+xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, third unit, 3 uA fixed tail in all
+xmtc1 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA copy of the cmfb diode, half the steered share
+xmtc2 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ other half, 2 uA steered in all
 xm1a d1a inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA each, weak inversion
 xm1b d1b inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA each, weak inversion
 xm3a d1a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long for low gm and matching
@@ -26,14 +26,20 @@ xm6a outp ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.5
 xm6b outn ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA, long for output resistance
 
 * miller compensation
-xrza d1a za vss sky130_fd_pr__res_high_po w=1 l=38.8 $ nulling resistor, zero near the second pole
-xrzb d1b zb vss sky130_fd_pr__res_high_po w=1 l=38.8 $ nulling resistor, zero near the second pole
+xrza d1a za vss sky130_fd_pr__res_high_po_0p69 l=26.45 $ 13 kohm nulling resistor, zero near the second pole
+xrzb d1b zb vss sky130_fd_pr__res_high_po_0p69 l=26.45 $ 13 kohm nulling resistor, zero near the second pole
 xcca za outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 7 MHz loop crossing at typical
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 7 MHz loop crossing at typical
 
 * output common-mode sense
-xrcma outp cms vss sky130_fd_pr__res_high_po w=0.5 l=768 $ 500 kohm, narrow to keep its substrate capacitance low
-xrcmb outn cms vss sky130_fd_pr__res_high_po w=0.5 l=768 $ 500 kohm, narrow to keep its substrate capacitance low
+xrcma1 outp cma1 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm, narrowest bar for low substrate capacitance
+xrcma2 cma1 cma2 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 513 kohm a side in four units
+xrcma3 cma2 cma3 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
+xrcma4 cma3 cms vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
+xrcmb1 outn cmb1 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm, narrowest bar for low substrate capacitance
+xrcmb2 cmb1 cmb2 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 513 kohm a side in four units
+xrcmb3 cmb2 cmb3 vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
+xrcmb4 cmb3 cms vss sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
 xccma outp cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the sense divider flat at the cmfb crossing
 xccmb outn cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the sense divider flat at the cmfb crossing
 

@@ -1,16 +1,30 @@
 .subckt summer x1p x1n x2p x2n dacp dacn sump sumn vss
 
 * x1 and the direct dac path cross, x2 goes straight
-xr1sp x1n sump vss sky130_fd_pr__res_high_po w=1 l=264.55
-xr1sn x1p sumn vss sky130_fd_pr__res_high_po w=1 l=264.55
-xr2sp x2p sump vss sky130_fd_pr__res_high_po w=1 l=411.79
-xr2sn x2n sumn vss sky130_fd_pr__res_high_po w=1 l=411.79
-xr0p dacn sump vss sky130_fd_pr__res_high_po w=1 l=3077.39
-xr0n dacp sumn vss sky130_fd_pr__res_high_po w=1 l=3077.39
+xr1sp x1n sump vss sky130_fd_pr__res_high_po_0p69 l=182.15 $ 87.2 kohm, k1 over k0 of r0
+xr1sn x1p sumn vss sky130_fd_pr__res_high_po_0p69 l=182.15 $ 87.2 kohm, k1 over k0 of r0
+xr2sp x2p sump vss sky130_fd_pr__res_high_po_0p69 l=283.70 $ 137 kohm, k2 over k0 of r0
+xr2sn x2n sumn vss sky130_fd_pr__res_high_po_0p69 l=283.70 $ 137 kohm, k2 over k0 of r0
+xr0p1 dacn r0p1 vss sky130_fd_pr__res_high_po_0p69 l=264.29 $ 125 kohm unit, 1 Mohm sets k0 against the other two
+xr0p2 r0p1 r0p2 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0p3 r0p2 r0p3 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0p4 r0p3 r0p4 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0p5 r0p4 r0p5 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0p6 r0p5 r0p6 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0p7 r0p6 r0p7 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0p8 r0p7 sump vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0n1 dacp r0n1 vss sky130_fd_pr__res_high_po_0p69 l=264.29 $ 125 kohm unit, 1 Mohm sets k0 against the other two
+xr0n2 r0n1 r0n2 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0n3 r0n2 r0n3 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0n4 r0n3 r0n4 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0n5 r0n4 r0n5 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0n6 r0n5 r0n6 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0n7 r0n6 r0n7 vss sky130_fd_pr__res_high_po_0p69 l=264.29
+xr0n8 r0n7 sumn vss sky130_fd_pr__res_high_po_0p69 l=264.29
 
 * The kickback filter is kept near 6 ns with the 50 kohm node, because a
 * larger pole adds loop delay and costs about 0.5 dB at the worst corner.
-xcsp sump vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcsn sumn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcsp sump vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, 6 ns with the summing node
+xcsn sumn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, 6 ns with the summing node
 
 .ends summer

@@ -36,7 +36,12 @@ INPUT_RESISTANCE = 250e3
 INPUT_RESISTANCE_FLOOR = 200e3
 SECOND_RESISTANCE = 500e3
 DIRECT_RESISTANCE = 1e6
-RESISTOR_WIDTH = 1.0
+
+# drawn units: the kit's generators draw res_high_po only at these widths, and MIM squares up to 30 um
+DRAWN_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+LARGEST_MIM_SIDE = 30.0
+WIDTHS = {"rin": 1.41, "rdac": 1.41, "r2": 0.69, "r1s": 0.69, "r2s": 0.69, "r0": 0.69}
+UNITS = {"rin": 8, "rdac": 8, "r2": 8, "r1s": 1, "r2s": 1, "r0": 8, "c1": 12, "c2": 3}
 NOMINAL_TEMPERATURE = 27.0
 COLD = -20.0
 HOT = 85.0
@@ -344,17 +349,24 @@ def temperature_factor(temperature):
     return 1.0 + TC1 * change + TC2 * change**2
 
 
-def resistance(length, corner="nom", temperature=NOMINAL_TEMPERATURE, width=RESISTOR_WIDTH):
-    effective_width = width + WIDTH_BIAS
-    body = SHEET_RESISTANCE[corner] * (length + LENGTH_BIAS) / effective_width
-    head = HEAD_SHEET * HEAD_FACTOR[corner] / (effective_width + HEAD_WIDTH_BIAS)
+def effective_width(width):
+    # the kit narrows its bars below 0.69 um on top of the fixed bias
+    if width not in DRAWN_WIDTHS:
+        raise ValueError(f"res_high_po is drawn only at {DRAWN_WIDTHS} um, not {width}")
+    return width + WIDTH_BIAS - 0.0672 * max(0.69 - width, 0.0)
+
+
+def resistance(length, corner="nom", temperature=NOMINAL_TEMPERATURE, width=WIDTHS["rin"]):
+    effective = effective_width(width)
+    body = SHEET_RESISTANCE[corner] * (length + LENGTH_BIAS) / effective
+    head = HEAD_SHEET * HEAD_FACTOR[corner] / (effective + HEAD_WIDTH_BIAS)
     return body * temperature_factor(temperature) + head
 
 
-def resistor_length(value, width=RESISTOR_WIDTH):
-    effective_width = width + WIDTH_BIAS
-    body = value - HEAD_SHEET / (effective_width + HEAD_WIDTH_BIAS)
-    return body / temperature_factor(NOMINAL_TEMPERATURE) * effective_width / SHEET_RESISTANCE["nom"] - LENGTH_BIAS
+def resistor_length(value, width=WIDTHS["rin"]):
+    effective = effective_width(width)
+    body = value - HEAD_SHEET / (effective + HEAD_WIDTH_BIAS)
+    return body / temperature_factor(NOMINAL_TEMPERATURE) * effective / SHEET_RESISTANCE["nom"] - LENGTH_BIAS
 
 
 def capacitance(side, corner="nom"):
@@ -373,7 +385,8 @@ def time_constant_factor(length, side, corner, temperature):
 def components(coefficients, factor, scaling):
     direct, first, second = coefficients
     input_resistance = INPUT_RESISTANCE
-    lowest = resistance(resistor_length(input_resistance), "low", COLD)
+    units = UNITS["rin"]
+    lowest = units * resistance(resistor_length(input_resistance / units), "low", COLD)
     if lowest < INPUT_RESISTANCE_FLOOR:
         raise ValueError(f"Rin falls to {lowest:.0f} ohm at the low corner and {COLD} C")
     return {
@@ -465,16 +478,21 @@ def component_figures(coefficients, factor, scaling):
     figures = {f"{name}_ohm" if name[0] == "r" else f"{name}_farad": value for name, value in parts.items()}
     figures.update(zip(("k0_built", "k1_built", "k2_built"), built_coefficients(parts, coefficients[0])))
 
-    input_length, first_side = resistor_length(parts["rin"]), capacitor_side(parts["c1"])
-    lowest = resistance(input_length, "low", COLD)
+    input_length = resistor_length(parts["rin"] / UNITS["rin"])
+    first_side = capacitor_side(parts["c1"] / UNITS["c1"])
+    lowest = UNITS["rin"] * resistance(input_length, "low", COLD)
     figures["rin_low_cold_ohm"] = lowest
     figures["source_gain_error_pct"] = 100.0 * SOURCE_RESISTANCE / (lowest + SOURCE_RESISTANCE)
     figures["rc_spread_low_kit"] = time_constant_factor(input_length, first_side, "low", COLD) - 1.0
     figures["rc_spread_high_kit"] = time_constant_factor(input_length, first_side, "high", HOT) - 1.0
-    for name in ("rin", "r2", "r1s", "r2s", "r0"):
-        figures[f"{name}_l_um_w{RESISTOR_WIDTH:g}"] = resistor_length(parts[name])
+    for name in ("rin", "rdac", "r2", "r1s", "r2s", "r0"):
+        units = UNITS[name]
+        figures[f"{name}_units"] = units
+        figures[f"{name}_unit_l_um_w{WIDTHS[name]:g}"] = resistor_length(parts[name] / units, WIDTHS[name])
     for name in ("c1", "c2"):
-        figures[f"{name}_side_um"] = capacitor_side(parts[name])
+        units = max(UNITS[name], math.ceil(parts[name] / capacitance(LARGEST_MIM_SIDE)))
+        figures[f"{name}_units"] = units
+        figures[f"{name}_unit_side_um"] = capacitor_side(parts[name] / units)
     return figures
 
 

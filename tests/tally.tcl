@@ -1,4 +1,4 @@
-# closing line of make check: unit tests from pytest's junit report, and signoff's verdict
+# closing line of make check: unit tests from pytest's junit report, and each signoff verdict
 proc read_file {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -6,7 +6,12 @@ proc read_file {path} {
     return $text
 }
 
-lassign $argv junit pytest_rc signoff_rc
+lassign $argv junit pytest_rc
+set signoff_rcs [lrange $argv 2 end]
+if {[llength $signoff_rcs] == 0} {
+    puts stderr "tally: no signoff exit code given"
+    exit 2
+}
 
 set passed 0
 set failed 0
@@ -30,10 +35,12 @@ if {[string trim [read_file $pytest_rc]] ne "0" && $failed == 0} {
 }
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR
-if {[string trim [read_file $signoff_rc]] eq "0"} {
-    incr passed
-} else {
-    incr failed
+foreach signoff_rc $signoff_rcs {
+    if {[string trim [read_file $signoff_rc]] eq "0"} {
+        incr passed
+    } else {
+        incr failed
+    }
 }
 
 puts "check: $passed passed, $failed failed"

@@ -8,13 +8,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "modulator_figures_stub.spice"
 FIGURES = ROOT / "bench" / "modulator_figures.spice"
+STARTUP = ROOT / "bench" / "startup_figures.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
-def run_stub(tmp_path, figures=FIGURES, drop=None, **parameters):
+def run_stub(tmp_path, figures=FIGURES, startup=STARTUP, drop=None, **parameters):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    deck = STUB.read_text().replace("FIGURES", str(figures))
+    deck = STUB.read_text().replace("FIGURES", str(figures)).replace("STARTUP", str(startup))
     for name, value in parameters.items():
         deck, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", deck, flags=re.MULTILINE)
         assert count == 1, name
@@ -68,3 +69,4 @@ def test_missing_bit_gives_no_density(tmp_path):
 
 def test_missing_figures_file_gives_nothing(tmp_path):
     assert run_stub(tmp_path, figures=tmp_path / "missing.spice") == {}
+    assert run_stub(tmp_path, startup=tmp_path / "missing.spice") == {}

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "synth"))
 import loop  # noqa: E402
 
 TOLERANCE = 0.01
+WIDTH_NAME = re.compile(r"_res_high_po_(\d)p(\d+)$")
 DEVICE = re.compile(r"^(x\w+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s+(.*)$")
 
 
@@ -24,6 +25,9 @@ def kit_devices(path):
             raise ValueError(f"{path}:{number}: unreadable device line")
         name, nodes, model, rest = match.groups()
         values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", rest))
+        drawn = WIDTH_NAME.search(model)
+        if drawn:
+            values.setdefault("w", drawn.group(1) + "." + drawn.group(2))
         if "w" not in values or "l" not in values:
             raise ValueError(f"{path}:{number}: {name} has no w or l")
         devices[name] = (nodes.split(), model, float(values["w"]), float(values["l"]))
@@ -34,8 +38,10 @@ def chain_resistance(devices, prefix):
     units = [value for name, value in devices.items() if re.fullmatch(prefix + r"\d*", name)]
     if not units:
         raise ValueError(f"no resistor named {prefix}")
-    return sum(loop.resistance(length, width=width) for _, model, width, length in units
-               if model.endswith("res_high_po"))
+    for _, model, _, _ in units:
+        if not WIDTH_NAME.search(model):
+            raise ValueError(f"{prefix} is {model}, not a drawn res_high_po width")
+    return sum(loop.resistance(length, width=width) for _, _, width, length in units)
 
 
 def bank_capacitance(devices, prefix):
@@ -78,23 +84,31 @@ def test_netlist_matches_synthesis(figures, netlists, cell, positive, negative, 
 
 
 def test_known_resistor_and_capacitor():
-    # 100 squares of res_high_po and a 50 um MIM square, against hand figures from the kit's equations
-    body = 325.0 * (99.0 + 0.247) / 0.999 * (1 + 0.514e-3 * -3 + 0.122e-5 * 9)
-    head = 345.8312 / (0.999 + 0.1558)
-    assert loop.resistance(99.0) == pytest.approx(body + head, rel=1e-9)
+    # bars of res_high_po and a 50 um MIM square, against hand figures from the kit's equations
+    temperature = 1 + 0.514e-3 * -3 + 0.122e-5 * 9
+    body = 325.0 * (99.0 + 0.247) / 1.409 * temperature
+    head = 345.8312 / (1.409 + 0.1558)
+    assert loop.resistance(99.0, width=1.41) == pytest.approx(body + head, rel=1e-9)
+    narrow = 0.35 - 0.001 - 0.0672 * 0.34
+    body = 325.0 * (99.0 + 0.247) / narrow * temperature
+    head = 345.8312 / (narrow + 0.1558)
+    assert loop.resistance(99.0, width=0.35) == pytest.approx(body + head, rel=1e-9)
     assert loop.capacitance(50.0) == pytest.approx(2e-15 * 50.15**2, rel=1e-9)
 
 
 def test_series_units_add_and_a_factor_of_two_shows(tmp_path):
     deck = tmp_path / "cell.spice"
-    deck.write_text("xra a b vss sky130_fd_pr__res_high_po w=1 l=100\n"
-                    "xrb b c vss sky130_fd_pr__res_high_po w=1 l=100\n"
-                    "xr a c vss sky130_fd_pr__res_high_po w=1 l=200\n")
+    deck.write_text("xra a b vss sky130_fd_pr__res_high_po_0p69 l=100\n"
+                    "xrb b c vss sky130_fd_pr__res_high_po_0p69 l=100\n"
+                    "xr a c vss sky130_fd_pr__res_high_po_0p69 l=200\n"
+                    "xrw a c vss sky130_fd_pr__res_high_po_1p41 l=200\n")
     devices = kit_devices(deck)
-    assert chain_resistance(devices, "xr") == pytest.approx(loop.resistance(200.0))
+    assert chain_resistance(devices, "xr") == pytest.approx(loop.resistance(200.0, width=0.69))
     assert chain_resistance(devices, "xra") + chain_resistance(devices, "xrb") == pytest.approx(
-        loop.resistance(200.0), rel=TOLERANCE)
-    assert chain_resistance(devices, "xr") != pytest.approx(2 * loop.resistance(200.0), rel=TOLERANCE)
+        loop.resistance(200.0, width=0.69), rel=TOLERANCE)
+    assert chain_resistance(devices, "xr") != pytest.approx(2 * loop.resistance(200.0, width=0.69), rel=TOLERANCE)
+    assert chain_resistance(devices, "xrw") == pytest.approx(loop.resistance(200.0, width=1.41))
+    assert chain_resistance(devices, "xrw") < chain_resistance(devices, "xr") / 1.9
 
 
 def test_garbled_netlist_fails(tmp_path):
@@ -102,6 +116,9 @@ def test_garbled_netlist_fails(tmp_path):
     deck.write_text("xra a b vss sky130_fd_pr__res_high_po w=1\n")
     with pytest.raises(ValueError):
         kit_devices(deck)
+    deck.write_text("xra a b vss sky130_fd_pr__res_high_po w=1 l=100\n")
+    with pytest.raises(ValueError):
+        chain_resistance(kit_devices(deck), "xra")
     with pytest.raises(ValueError):
         chain_resistance({}, "xrin")
     with pytest.raises(FileNotFoundError):

@@ -253,10 +253,14 @@ def test_state_scaling_meets_swing_targets():
 
 
 def test_resistor_model_known_values():
-    # 325 ohm/sq over 100.247/0.999 squares plus a 299 ohm head, at the model's 30 C
-    assert loop.resistance(100.0, "nom", 30.0) == pytest.approx(32913, rel=1e-4)
+    # 325 ohm/sq over 100.247/1.409 squares plus a 221 ohm head, at the model's 30 C
+    assert loop.resistance(100.0, "nom", 30.0, 1.41) == pytest.approx(23344, rel=1e-4)
+    assert loop.resistance(100.0, "nom", 30.0, 0.69) == pytest.approx(47696, rel=1e-4)
     assert loop.resistance(100.0, "nom", 85.0) > loop.resistance(100.0, "nom", -20.0)
     assert loop.resistance(loop.resistor_length(250e3)) == pytest.approx(250e3, rel=1e-9)
+    assert loop.resistance(loop.resistor_length(125e3, 0.35), width=0.35) == pytest.approx(125e3, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.resistance(100.0, width=1.0)
 
 
 def test_input_resistor_floor_and_source_error():
@@ -289,5 +293,8 @@ def test_command_line_prints_and_writes_figures(tmp_path, capsys):
         assert name in printed
     assert printed["x1_peak_rc_low_fu4_v"] <= 0.6
     assert printed["x2_peak_rc_low_fu4_v"] <= 1.0
+    assert printed["c1_unit_side_um"] <= loop.LARGEST_MIM_SIDE
+    assert printed["c1_units"] * loop.capacitance(printed["c1_unit_side_um"]) == pytest.approx(printed["c1_farad"])
+    assert printed["rin_units"] * loop.resistance(printed["rin_unit_l_um_w1.41"], width=1.41) == pytest.approx(250e3)
     assert printed["k1_built"] == pytest.approx(printed["centring_factor"] * printed["k1"], rel=1e-9)
     assert printed["k2_built"] == pytest.approx(printed["centring_factor"] ** 2 * printed["k2"], rel=1e-9)

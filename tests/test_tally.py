@@ -7,12 +7,15 @@ TALLY = Path(__file__).resolve().parent / "tally.tcl"
 SUITE = '<testsuites><testsuite name="pytest" errors="{errors}" failures="{failures}" skipped="{skipped}" tests="{tests}"></testsuite></testsuites>'
 
 
-def tally(tmp_path, junit_text, pytest_rc="0", signoff_rc="0"):
+def tally(tmp_path, junit_text, pytest_rc="0", signoff_rc="0", *more_rcs):
     junit = tmp_path / "pytest.xml"
     junit.write_text(junit_text)
     (tmp_path / "pytest.rc").write_text(pytest_rc + "\n")
-    (tmp_path / "signoff.rc").write_text(signoff_rc + "\n")
-    return subprocess.run(["tclsh", str(TALLY), str(junit), str(tmp_path / "pytest.rc"), str(tmp_path / "signoff.rc")],
+    verdicts = []
+    for index, code in enumerate((signoff_rc, *more_rcs)):
+        verdicts.append(tmp_path / f"signoff{index}.rc")
+        verdicts[-1].write_text(code + "\n")
+    return subprocess.run(["tclsh", str(TALLY), str(junit), str(tmp_path / "pytest.rc"), *map(str, verdicts)],
                           capture_output=True, text=True, timeout=30)
 
 
@@ -51,3 +54,21 @@ def test_garbled_or_missing_report_fails(tmp_path):
     junit = tmp_path / "absent.xml"
     result = subprocess.run(["tclsh", str(TALLY), str(junit), str(junit), str(junit)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("first, second", [("0", "1"), ("1", "0")])
+def test_each_configuration_counts(tmp_path, first, second):
+    result = tally(tmp_path, SUITE.format(errors=0, failures=0, skipped=0, tests=4), "0", first, second)
+    assert result.stdout.strip() == "check: 5 passed, 1 failed"
+    assert result.returncode == 1
+    assert tally(tmp_path, SUITE.format(errors=0, failures=0, skipped=0, tests=4), "0", "0", "0").stdout.strip() == \
+        "check: 6 passed, 0 failed"
+
+
+def test_no_verdict_fails(tmp_path):
+    junit = tmp_path / "pytest.xml"
+    junit.write_text(SUITE.format(errors=0, failures=0, skipped=0, tests=4))
+    (tmp_path / "pytest.rc").write_text("0\n")
+    result = subprocess.run(["tclsh", str(TALLY), str(junit), str(tmp_path / "pytest.rc")],
+                            capture_output=True, text=True, timeout=30)
+    assert result.returncode == 2

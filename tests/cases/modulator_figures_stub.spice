@@ -42,4 +42,5 @@ tran 10n $&tstop 0 20n
 .endc
 
 .include FIGURES
+.include STARTUP
 .end

@@ -1,0 +1,79 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import spectrum  # noqa: E402
+
+SIZE = 8192
+
+
+def tone(amplitude, frequency_bin, phase=0.3):
+    n = np.arange(SIZE)
+    return amplitude * np.sin(2.0 * math.pi * frequency_bin * n / SIZE + phase)
+
+
+def test_known_tone_in_known_noise():
+    # two in-band tones 60 dB under the signal make noise of 2e-6 of its power
+    record = tone(0.5, 9) + tone(0.5e-3, 4, 1.0) + tone(0.5e-3, 25, 2.0)
+    assert spectrum.figures(record, 9, 2, 32)["sndr_db"] == pytest.approx(10 * math.log10(1 / 2e-6), abs=0.1)
+
+
+def test_halved_amplitude_loses_six_db():
+    noise = tone(0.5e-3, 4, 1.0) + tone(0.5e-3, 25, 2.0)
+    full = spectrum.figures(tone(0.5, 9) + noise, 9, 2, 32)["sndr_db"]
+    half = spectrum.figures(tone(0.25, 9) + noise, 9, 2, 32)["sndr_db"]
+    assert full - half == pytest.approx(6.02, abs=0.1)
+
+
+def test_harmonics_read_against_the_tone():
+    record = tone(0.5, 9) + tone(0.5e-4, 18, 0.7) + tone(0.5e-3, 27, 1.1) + tone(0.5e-3, 5, 1.0)
+    found = spectrum.figures(record, 9, 2, 32)
+    assert found["hd2_dbc"] == pytest.approx(-80.0, abs=0.1)
+    assert found["hd3_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert found["sndr_db"] == pytest.approx(-10 * math.log10(1e-8 + 1e-6 + 1e-6), abs=0.1)
+
+
+def test_noise_outside_the_band_is_left_out():
+    clean = spectrum.figures(tone(0.5, 9) + tone(0.5e-3, 4, 1.0), 9, 2, 32)["sndr_db"]
+    with_far = spectrum.figures(tone(0.5, 9) + tone(0.5e-3, 4, 1.0) + tone(0.1, 200), 9, 2, 32)["sndr_db"]
+    assert with_far == pytest.approx(clean, abs=0.05)
+
+
+def test_tone_off_its_bin_spreads_into_the_noise():
+    noise = tone(0.5e-3, 4, 1.0) + tone(0.5e-3, 25, 2.0)
+    on_bin = spectrum.figures(tone(0.5, 9) + noise, 9, 2, 32)["sndr_db"]
+    off_bin = spectrum.figures(tone(0.5, 9.5) + noise, 9, 2, 32)["sndr_db"]
+    assert off_bin < on_bin - 10.0
+
+
+def test_tone_outside_the_band_fails():
+    with pytest.raises(ValueError):
+        spectrum.figures(tone(0.5, 9), 31, 2, 32)
+    with pytest.raises(ValueError):
+        spectrum.figures(tone(0.5, 9), 3, 2, 32)
+
+
+def test_bit_file_is_read_from_its_last_samples(tmp_path):
+    bits = np.where(np.arange(SIZE + 10) % 3 == 0, 1.0, -1.0)
+    path = tmp_path / "bits.txt"
+    np.savetxt(path, np.column_stack([np.arange(bits.size) * 1e-6, bits]))
+    read = spectrum.read_bits(path, SIZE)
+    assert read.size == SIZE
+    assert np.array_equal(read, bits[-SIZE:])
+
+
+@pytest.mark.parametrize("content", ["", "0 1\n1 -1\n", "0 1\n1 0.5\n" * 5000, "0\n1\n" * 5000, "0 x\n" * 9000])
+def test_short_garbled_or_empty_records_fail(tmp_path, content):
+    path = tmp_path / "bits.txt"
+    path.write_text(content)
+    with pytest.raises(ValueError):
+        spectrum.read_bits(path, SIZE)
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    assert spectrum.main([str(tmp_path / "missing.txt")]) == 1
+    assert "sndr_db" not in capsys.readouterr().out
