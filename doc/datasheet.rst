@@ -6,8 +6,9 @@ loop, a 1-bit quantizer and an NRZ resistor DAC. It samples at 1.024 MHz with
 an OSR of 128, so the signal band is 4 kHz. The comparator decides at the
 rising clock edge and its output flip-flop moves the DAC at the falling edge,
 half a period later. A direct DAC path into the summing node compensates that
-delay. This revision is a schematic first cut, and the figures below say where
-each comes from.
+delay. The first integrator (integ1) is drawn and signed off after extraction,
+and the other blocks are schematics. The figures below say where each comes
+from.
 
 Ports
 -----
@@ -102,19 +103,19 @@ Components
      - Device
    * - Rin, Rdac
      - 250 kOhm a leg
-     - res_high_po, 8 units of w = 1 um, l = 94.9 um
+     - res_high_po 1.41 um, 8 units of l = 134.48 um, one interleaved array
    * - C1
      - 19.5 pF a side
-     - cap_mim_m3_1, 4 units of 49.21 um square
+     - cap_mim_m3_1, 12 units of 28.35 um square, common centroid
    * - R2
      - 500 kOhm a leg
-     - res_high_po, 8 units of l = 190.95 um
+     - res_high_po 0.69 um, 8 units of l = 131.59 um
    * - C2
      - 4.17 pF a side
-     - cap_mim_m3_1, 2 units of 32.12 um square
+     - cap_mim_m3_1, 3 units of 26.2 um square
    * - R1s, R2s, R0
-     - 86.3 kOhm, 134 kOhm, 1 MOhm
-     - res_high_po, w = 1 um
+     - 87.2 kOhm, 137 kOhm, 1 MOhm
+     - res_high_po 0.69 um, R0 in 8 units
 
 Rin stays above 208 kOhm at the low corner and -20 C, so the 1 kOhm source
 moves the gain by less than 0.48 %. The x1 and x2 swings are sized to 0.54 V

@@ -155,3 +155,109 @@ chaotic, so any change of solver setting gives a different noise record, and
 its SNDR moves by that much for no physical reason. HD2 is no better off,
 because the shaped noise alone puts about -90 dBc into the three bins around
 bin 18.
+
+Crossings outside the locked corners
+------------------------------------
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, with integ1 extracted from its layout and the
+other blocks as schematics, by ``make crossings``
+(``signoff sim bench/crossings.toml comparator ota1_ac ota2_ac startup_rail
+modulator --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,sf,fs
+--samples 0``, 35 minutes on 4 cores). The AC benches run at -20 C and 85 C at
+every case. Every row held, so no case became a project row beyond
+startup_rail and the existing corner rows. The table gives the worst figure
+of each case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Density error
+     - Start-up, us (rails)
+     - Power, uW
+     - OTA1 ugf, MHz
+     - OTA1 pm, CMFB pm, deg
+     - Pair vds, mV
+     - OTA2 pm, CMFB pm, deg
+     - Comparator errors
+   * - ss, 1.98 V, -20 C, res and cap high
+     - 0.00002
+     - 19.8 (13.9)
+     - 176
+     - 5.31
+     - 80.2, 69.7
+     - 961
+     - 87.6, 67.9
+     - 0 of 28
+   * - ff, 1.62 V, 85 C, res and cap low
+     - 0.0025
+     - 13.2 (18.8)
+     - 144
+     - 5.33
+     - 63.6, 61.5
+     - 741
+     - 75.8, 59.5
+     - 0 of 28
+   * - ss, 1.62 V, 85 C, res and cap low
+     - 0.00004
+     - 14.1 (18.7)
+     - 142
+     - 5.39
+     - 63.7, 62.2
+     - 599
+     - 76.9, 60.9
+     - 0 of 28
+   * - ff, 1.98 V, -20 C, res and cap high
+     - 0.0025
+     - 18.0 (12.5)
+     - 178
+     - 5.24
+     - 80.1, 69.1
+     - 1103
+     - 86.8, 66.8
+     - 0 of 28
+   * - sf, 1.62 V, 27 C
+     - 0.0025
+     - 15.8 (8.7)
+     - 140
+     - 5.28
+     - 73.7, 67.0
+     - 510
+     - 83.0, 65.9
+     - 0 of 28
+   * - fs, 1.62 V, 27 C
+     - 0.00004
+     - 15.8 (10.9)
+     - 143
+     - 4.77
+     - 70.5, 64.0
+     - 833
+     - 79.8, 61.5
+     - 0 of 28
+
+A density error of 0.0025 is one bit in the 400 cycles counted. The R3 case
+(ota2_ac at ss, 1.62 V, 85 C, res and cap low) prints 76.9 degrees of phase
+margin there.
+
+Drawn core
+----------
+
+netgen as installed does not drop dummy devices whose terminals all sit on
+vss: it merged the quad's dummy transistors and the resistor array's dummy
+bars into one extra device and failed the pin match. signoff's own LVS drops
+shorted dummies, so the layout keeps real dummies and signoff's LVS is the
+one that counts. In Magic, running ``drc check`` or ``gds write`` before
+``extract all`` in one session made the res_high_po cells extract with no
+devices, so the script extracts first. ``load`` reads an old .mag from the
+working folder, so the script starts by emptying build/layout.
+
+Run times
+---------
+
+One whole-modulator run of 520 cycles at tt with the extracted integ1 took
+572 s of one core (``signoff sim signoff/redsig.toml modulator --corner tt
+--samples 0 --at vin=0.5``, with the machine's 8 cores shared by about ten
+simulations), against 141 s on the first cut's schematic and the plan's
+3.5 minutes. The extracted core has 163 devices, because every finger of the
+large transistors extracts as its own device, and 232 capacitors.

@@ -1,32 +1,18 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import stubs
+
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "loop_gain_stub.spice"
 FIGURES = ROOT / "bench" / "loop_gain_figures.spice"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 LOOP = {"ugf_mhz", "pm_deg"}
 COMMON_MODE = {"cmfb_ugf_mhz", "cmfb_pm_deg"}
 
 
 def run_stub(tmp_path, figures=FIGURES, drop=None, **parameters):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = STUB.read_text().replace("FIGURES", str(figures))
-    for name, value in parameters.items():
-        deck, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", deck, flags=re.MULTILINE)
-        assert count == 1, name
-    if drop:
-        deck, count = re.subn(rf"^{drop} .*$", "", deck, flags=re.MULTILINE)
-        assert count == 1, drop
-    path = tmp_path / "stub.spice"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return stubs.run_stub(tmp_path, STUB, {"FIGURES": figures}, drop, **parameters)
 
 
 def test_known_loop_reads_its_crossing_and_margin(tmp_path):

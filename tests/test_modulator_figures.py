@@ -1,30 +1,17 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import stubs
 
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "modulator_figures_stub.spice"
 FIGURES = ROOT / "bench" / "modulator_figures.spice"
 STARTUP = ROOT / "bench" / "startup_figures.spice"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
 def run_stub(tmp_path, figures=FIGURES, startup=STARTUP, drop=None, **parameters):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = STUB.read_text().replace("FIGURES", str(figures)).replace("STARTUP", str(startup))
-    for name, value in parameters.items():
-        deck, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", deck, flags=re.MULTILINE)
-        assert count == 1, name
-    if drop:
-        deck = re.sub(rf"^{drop} .*$", "", deck, flags=re.MULTILINE)
-    path = tmp_path / "stub.spice"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return stubs.run_stub(tmp_path, STUB, {"FIGURES": figures, "STARTUP": startup}, drop, **parameters)
 
 
 def test_density_follows_the_bit_stream(tmp_path):
