@@ -261,3 +261,54 @@ One whole-modulator run of 520 cycles at tt with the extracted integ1 took
 simulations), against 141 s on the first cut's schematic and the plan's
 3.5 minutes. The extracted core has 163 devices, because every finger of the
 large transistors extracts as its own device, and 232 capacitors.
+
+Tone records
+------------
+
+The tone record is ``make tone``: bench/tone.spice through
+``signoff sim bench/tone.toml tone --corner tt``, a -6 dBFS tone at 1125 Hz
+(bin 9 of 8192 clocks after 200 to settle), Hann window, noise from bin 2 to
+bin 32, read by bench/spectrum.py, with no device noise, and the ideal loop on
+the same record by bench/ideal_tone.py. The solver settings are the deck's
+reltol and maxstep parameters, set with ``--at``. All records below are from
+the schematic with estimated wire loads (integ1 not yet extracted), at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - reltol, step limit
+     - SNDR, dB
+     - HD2, dBc
+     - HD3, dBc
+     - CPU time
+   * - before the flip-flop fix
+     - 1e-4, 20 ns
+     - 78.2
+     - -85.7
+     - -82.0
+     - 104 min
+   * - after the flip-flop fix
+     - 1e-4, 20 ns
+     - 80.3
+     - -95.3
+     - -83.4
+     - 95 min
+   * - ideal sampled loop, same phase
+     - exact
+     - 79.9
+     - -95.5
+     - -81.8
+     - seconds
+
+With the fix HD2 fell by about 10 dB, to the level of the ideal loop, and the
+transistor record reads above the ideal one at the same tone phase. Records
+at reltol 1e-5 with a 5 ns step limit, before and after the fix, and at
+1e-5 with 2 ns and 1e-6 with 5 ns before the fix, were started at the same
+time. The last two were stopped after about 40 minutes to free cores, and the
+1e-5, 5 ns pair after 143 and 127 minutes of one core without finishing, so
+that the whole sign-off could be timed on an idle machine. The convergence of
+the record against the solver settings is therefore not shown, and
+``tone-record`` stays in signoff/pending with these figures. The 1e-4
+records each took about 1.6 hours of one core on a loaded machine, against
+38 minutes expected from the 520-cycle modulator run.
