@@ -305,7 +305,7 @@ With the fix HD2 fell by about 10 dB, to the level of the ideal loop, and the
 transistor record reads above the ideal one at the same tone phase. Records
 at reltol 1e-5 with a 5 ns step limit, before and after the fix, and at
 1e-5 with 2 ns and 1e-6 with 5 ns before the fix, were started at the same
-time. The last two were stopped after about 40 minutes to free cores, and the
+time. The last two were stopped after about 45 minutes to free cores, and the
 1e-5, 5 ns pair after 143 and 127 minutes of one core without finishing, so
 that the whole sign-off could be timed on an idle machine. The convergence of
 the record against the solver settings is therefore not shown, and
