@@ -121,14 +121,35 @@ Rin stays above 208 kOhm at the low corner and -20 C, so the 1 kOhm source
 moves the gain by less than 0.48 %. The x1 and x2 swings are sized to 0.54 V
 and 0.9 V differential peak at the -27 % end.
 
+Layout
+------
+
+integ1 is drawn by layout/integ1.tcl from the kit's Magic device generators:
+the resistor array on the west, OTA1 in the middle and C1 on the east. OTA1's
+input pair is a common-centroid quad with dummies and a guard ring, its loads
+and output stage are interdigitated, and its current sources are a row of
+unit devices. The 32 Rin and Rdac units share one row, interleaved so that the
+four legs share a centroid, with two dummy bars at each end. C1's 24 units
+form a 4 by 6 checkerboard with the top plates on the virtual ground. The
+cell measures 406.6 by 195.5 um (79,492 um2, from ``signoff run
+signoff/integ1.toml``).
+
+.. image:: integ1_layout.png
+   :width: 600
+
+The picture is made by ``klayout -zz -r doc/layout_png.py -rd
+gds=build/layout/integ1.gds -rd png=doc/integ1_layout.png`` after
+``make layout``.
+
 Results
 -------
 
-From ``signoff run signoff/redsig.toml`` (run by ``make check``) on the
-schematic with estimated wire loads, at tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
-low). The AC rows run at -20 C and 85 C at each corner. Noise figures are
-estimates from .noise.
+From ``make check`` in a clean clone (``signoff run signoff/integ1.toml`` and
+``signoff run signoff/redsig.toml``) at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+integ1 is simulated as extracted from its layout with capacitance only, and
+the other blocks as schematics with estimated wire loads. The AC rows run at
+-20 C and 85 C at each corner. Noise figures are estimates from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -139,60 +160,75 @@ estimates from .noise.
      - ff_hot
      - Limit
    * - density error, Vin = +0.5 / -0.5 V
-     - 0.00005 / 0.00005
-     - 0.00007 / 0.00007
-     - 0.0025 / 0.0025
+     - 0.00002 / 0.00002
+     - 0.00003 / 0.00003
+     - 0.00002 / 0.00003
      - 0.02
-   * - start-up, us
-     - 15.7
-     - 19.0
-     - 13.4
+   * - start-up, us (from the rails)
+     - 15.9 (7.0)
+     - 19.0 (11.2)
+     - 13.6 (19.1)
      - 50
    * - power, uW
      - 159
-     - 141
+     - 140
      - 179
      - 300 at tt
    * - x1 rms, mV (Vin = +0.5 V)
-     - 94.6
-     - 76.5
-     - 130.9
+     - 90.2
+     - 72.1
+     - 124.1
      -
    * - x2 rms, mV (Vin = +0.5 V)
-     - 183
-     - 178
-     - 225
+     - 192
+     - 174
+     - 232
      -
-   * - OTA1 offset sigma, mV
-     - 0.278
-     - 0.281
-     - 0.279
+   * - OTA1 offset sigma, mV (30 samples)
+     - 0.268
+     - 0.272
+     - 0.265
      - 1.2
+   * - OTA1 offset mean, mV
+     - -0.046
+     - -0.045
+     - -0.046
+     - +-0.5
    * - OTA1 loop unity-gain frequency, MHz (-20 / 85 C)
-     - 8.87 / 5.95
-     - 9.31 / 5.74
-     - 8.93 / 6.19
+     - 7.65 / 5.29
+     - 7.65 / 5.06
+     - 7.81 / 5.51
      - 4
    * - OTA1 phase margin, deg
-     - 82.5 / 78.1
-     - 90.3 / 86.6
-     - 73.3 / 69.3
+     - 76.0 / 72.0
+     - 83.5 / 79.7
+     - 66.7 / 63.9
      - 55
+   * - OTA1 CMFB phase margin, deg
+     - 66.7 / 65.6
+     - 70.9 / 69.4
+     - 61.9 / 61.7
+     - 45
+   * - OTA2 phase margin, deg
+     - 87.3 / 81.8
+     - 93.4 / 87.1
+     - 80.2 / 76.0
+     - 45
    * - integ1 input noise 23 Hz to 4 kHz, uV (-20 / 85 C)
-     - 11.6 / 14.0
-     - 12.0 / 14.1
-     - 11.4 / 16.1
+     - 11.5 / 13.7
+     - 11.9 / 14.1
+     - 11.1 / 13.2
      - 18 budget
    * - OTA1 noise at 1 kHz, nV/rtHz (-20 / 85 C)
      - 65 / 76
      - 66 / 76
      - 65 / 76
      - 100
-   * - comparator resolve time, ns
-     - 1.58
-     - 2.03
-     - 1.38
-     -
 
-The model SNDR, the extracted OTA1 figures and the decimator are not built in
-this revision.
+The offset rows come from 30 fixed-seed mismatch samples a corner on the
+extracted integ1 alone, with OTA1 in unity feedback through integ1's ports.
+The comparator
+makes no wrong decision in 28 at any corner. The crossings outside these
+corners are tabled in doc/design_notes.rst, and every row held there too.
+
+The model SNDR and the decimator are not built in this revision.

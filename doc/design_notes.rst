@@ -312,3 +312,9 @@ the record against the solver settings is therefore not shown, and
 ``tone-record`` stays in signoff/pending with these figures. The 1e-4
 records each took about 1.6 hours of one core on a loaded machine, against
 38 minutes expected from the 520-cycle modulator run.
+
+The whole of CI (``bash .ci/run`` with an empty HOME in a clean clone, on this
+machine's 8 cores with nothing else running) took 26 min 29 s of wall time
+and 153 minutes of CPU time. The unit tests took 2 min 45 s, the drawn core's
+sign-off about 2 minutes and the whole-modulator configuration the rest, most
+of it in the twelve extracted modulator runs.

@@ -38,7 +38,37 @@ generators draw, so the schematics match what is drawn.
 
 ## Results
 
-RESULTS_TABLE
+From `make check` on this revision in a clean clone (`signoff run
+signoff/integ1.toml` and `signoff run signoff/redsig.toml`, corners tt,
+ss_cold and ff_hot). integ1 is simulated as extracted from its layout
+(capacitance only), and every other block as its schematic with estimated wire
+loads. Worst case over corners, both DC inputs and both temperature ends where
+the row has them. Noise is an estimate from .noise, because ngspice has no
+periodic noise analysis.
+
+| Figure | Worst | Limit | Source |
+|---|---|---|---|
+| bit density error, Vin = +-0.5 V | 0.00003 (ss_cold) | 0.02 | whole modulator, integ1 extracted |
+| bit density error at typical | 0.00002 | 0.02 | whole modulator, integ1 extracted |
+| bit density error, 3 mismatch samples at typical | 0.00003 | 0.02 | whole modulator, integ1 extracted |
+| start-up to within 20 mV of vcm | 19.0 us (ss_cold) | 50 us | whole modulator, integ1 extracted |
+| start-up from OTA outputs at vdd | 19.1 us (ff_hot) | 50 us | whole modulator, integ1 extracted |
+| power at tt, 1.8 V, 27 C | 159 uW | 300 uW | whole modulator, integ1 extracted |
+| OTA1 offset sigma, 30 samples | 0.272 mV (ss_cold) | 1.2 mV | integ1 extracted |
+| OTA1 offset mean | -0.046 mV (ff_hot) | +-0.5 mV | integ1 extracted |
+| OTA1 loop unity-gain frequency | 5.06 MHz (ss_cold, 85 C) | 4 MHz | integ1 extracted, loaded by integ2 and the summer |
+| OTA1 phase margin | 63.9 deg (ff_hot, 85 C) | 55 deg | integ1 extracted |
+| OTA1 CMFB phase margin | 61.7 deg (ff_hot, 85 C) | 45 deg | integ1 extracted |
+| OTA2 phase margin | 76.0 deg (ff_hot, 85 C) | 45 deg | schematic |
+| OTA2 CMFB phase margin | 59.6 deg (ff_hot, 85 C) | 45 deg | schematic |
+| OTA1 input pair drain-source voltage | 599 mV (ss_cold, -20 C) | 150 mV | integ1 extracted |
+| integ1 noise at the input, 23 Hz to 4 kHz | 14.1 uV (ss_cold, 85 C) | 18 uV budget | integ1 extracted, .noise estimate |
+| comparator wrong decisions | 0 of 28 | 0 | schematic |
+| integ1 area | 79,492 um2 | reported | layout |
+| model SNDR | not built | 78 dB | model |
+
+The crossings outside the locked corners, the tone records and the run times
+are in doc/design_notes.rst.
 
 The model, its agreement with the transistors and the sinc3 decimator are not
 built yet. signoff/pending lists each open item with its reason, and
