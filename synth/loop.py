@@ -382,11 +382,15 @@ def time_constant_factor(length, side, corner, temperature):
     return resistance(length, corner, temperature) * capacitance(side, corner) / nominal
 
 
+def coldest_input_resistance(value):
+    units = UNITS["rin"]
+    return units * resistance(resistor_length(value / units), "low", COLD)
+
+
 def components(coefficients, factor, scaling):
     direct, first, second = coefficients
     input_resistance = INPUT_RESISTANCE
-    units = UNITS["rin"]
-    lowest = units * resistance(resistor_length(input_resistance / units), "low", COLD)
+    lowest = coldest_input_resistance(input_resistance)
     if lowest < INPUT_RESISTANCE_FLOOR:
         raise ValueError(f"Rin falls to {lowest:.0f} ohm at the low corner and {COLD} C")
     return {
@@ -480,7 +484,7 @@ def component_figures(coefficients, factor, scaling):
 
     input_length = resistor_length(parts["rin"] / UNITS["rin"])
     first_side = capacitor_side(parts["c1"] / UNITS["c1"])
-    lowest = UNITS["rin"] * resistance(input_length, "low", COLD)
+    lowest = coldest_input_resistance(parts["rin"])
     figures["rin_low_cold_ohm"] = lowest
     figures["source_gain_error_pct"] = 100.0 * SOURCE_RESISTANCE / (lowest + SOURCE_RESISTANCE)
     figures["rc_spread_low_kit"] = time_constant_factor(input_length, first_side, "low", COLD) - 1.0
