@@ -10,19 +10,21 @@ SIGNAL_HALF_WIDTH = 2
 HARMONIC_HALF_WIDTH = 1
 
 
-def read_bits(path, record):
+def read_bits(path, record, column=-1):
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"cannot read a bit record from {path}: {error}") from None
     if table.shape[1] < 2:
         raise ValueError(f"{path} has no value column")
-    bits = table[:, -1]
+    bits = table[:, column]
     if bits.size < record:
         raise ValueError(f"{path} holds {bits.size} samples, fewer than the {record} needed")
     bits = bits[-record:]
+    if np.all(np.isin(bits, (0.0, 1.0))) and np.any(bits == 0.0):
+        bits = 2.0 * bits - 1.0
     if not np.all(np.isin(bits, (-1.0, 1.0))):
-        raise ValueError(f"{path} holds values other than -1 and +1")
+        raise ValueError(f"{path} holds values other than -1 and +1, or 0 and 1")
     return bits
 
 
@@ -30,16 +32,16 @@ def bin_power(power, centre, half_width):
     return power[centre - half_width:centre + half_width + 1].sum()
 
 
-def figures(bits, tone_bin, lowest_bin, band_bin):
+def figures(bits, tone_bin, lowest_bin, band_bin, signal_half_width=SIGNAL_HALF_WIDTH):
     bits = np.asarray(bits, dtype=float)
     if bits.ndim != 1 or not np.all(np.isfinite(bits)):
         raise ValueError("the record must be one row of finite numbers")
-    if not lowest_bin < tone_bin - SIGNAL_HALF_WIDTH or tone_bin + SIGNAL_HALF_WIDTH >= band_bin \
+    if not lowest_bin < tone_bin - signal_half_width or tone_bin + signal_half_width >= band_bin \
             or band_bin >= bits.size // 2:
         raise ValueError(f"tone bin {tone_bin} does not fit bins {lowest_bin} to {band_bin} of {bits.size} samples")
 
     power = np.abs(np.fft.rfft(bits * signal.get_window("hann", bits.size))) ** 2
-    tone = bin_power(power, tone_bin, SIGNAL_HALF_WIDTH)
+    tone = bin_power(power, tone_bin, signal_half_width)
     noise = power[lowest_bin:band_bin + 1].sum() - tone
     if tone <= 0.0 or noise <= 0.0:
         raise ValueError("no tone or no noise in the band")
@@ -59,9 +61,12 @@ def main(arguments=None):
     parser.add_argument("--tone-bin", type=int, default=9)
     parser.add_argument("--lowest-bin", type=int, default=2)
     parser.add_argument("--band-bin", type=int, default=32)
+    parser.add_argument("--signal-half-width", type=int, default=SIGNAL_HALF_WIDTH)
+    parser.add_argument("--column", type=int, default=-1, help="column of the bits, counted from 0")
     options = parser.parse_args(arguments)
     try:
-        found = figures(read_bits(options.path, options.record), options.tone_bin, options.lowest_bin, options.band_bin)
+        bits = read_bits(options.path, options.record, options.column)
+        found = figures(bits, options.tone_bin, options.lowest_bin, options.band_bin, options.signal_half_width)
     except ValueError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

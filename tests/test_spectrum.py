@@ -77,3 +77,25 @@ def test_short_garbled_or_empty_records_fail(tmp_path, content):
 def test_missing_record_fails(tmp_path, capsys):
     assert spectrum.main([str(tmp_path / "missing.txt")]) == 1
     assert "sndr_db" not in capsys.readouterr().out
+
+
+def test_model_record_reads_its_bit_column_as_plus_minus_one(tmp_path):
+    bits = np.where(np.arange(SIZE) % 4 == 0, 0.0, 1.0)
+    table = np.column_stack([np.zeros(SIZE), np.zeros(SIZE), bits, np.full(SIZE, 0.5), np.ones(SIZE)])
+    path = tmp_path / "model.txt"
+    np.savetxt(path, table)
+    read = spectrum.read_bits(path, SIZE, column=2)
+    assert np.array_equal(read, 2.0 * bits - 1.0)
+    with pytest.raises(ValueError):
+        spectrum.read_bits(path, SIZE, column=3)
+
+
+def test_signal_bins_widen_with_the_half_width():
+    # A tone 3 bins off spreads a sixth of its power into each side bin under
+    # the Hann window, so half width 2 takes a sixth of it as signal and half
+    # width 3 all but the far sixth.
+    record = tone(0.5, 9) + tone(0.5e-3, 12, 1.0) + tone(0.5e-3, 25, 2.0)
+    narrow = spectrum.figures(record, 9, 2, 32, signal_half_width=2)["sndr_db"]
+    wide = spectrum.figures(record, 9, 2, 32, signal_half_width=3)["sndr_db"]
+    assert narrow == pytest.approx(-10 * math.log10(1e-6 * (5 / 6 + 1)), abs=0.05)
+    assert wide == pytest.approx(-10 * math.log10(1e-6 * (1 / 6 + 1)), abs=0.05)

@@ -1,0 +1,180 @@
+* block simulations for the real-number model, after the header and the cells
+
+.include $ROOT/spice/integ2.spice
+
+* supply, bias and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd ibias 5u
+vrp vrefp_source 0 dc 1.4 ac 0
+vrn vrefn_source 0 dc 0.4 ac 0
+rrp vrefp_source vrefp 50
+rrn vrefn_source vrefn 50
+xbias ibias vrefp vrefn vcm ib1 ib2 vdd vss bias
+
+* input through the 1 kohm source, at the dac's level
+vsp vinp_source 0 dc 1.4 ac 0
+vsn vinn_source 0 dc 0.4 ac 0
+rsp vinp_source vinp 1k
+rsn vinn_source vinn 1k
+
+* dac held at one decision
+vbit bit 0 {vdd}
+vbitb bitb 0 0
+xdac bit bitb vrefp vrefn dacp dacn vdd vss dac
+
+* integrators with their loops closed as at the top level
+xi1 vinp vinn dacp dacn vg1p vg1n vg1p vg1n x1p x1n cm1 cm1 vcm ib1 vdd vss integ1
+xi2 x1p x1n vg2p vg2n vg2p vg2n x2p x2n cm2 cm2 vcm ib2 vdd vss integ2
+
+* Bench resistors across c1 and c2 give the operating point, and the fit takes
+* their poles out. Across c1 it is 2.5 Mohm, not the loop-gain benches' 10 Mohm,
+* because the input and dac resistors differ by the 1 kohm source, and at a dc
+* gain of 40 that alone put x2 near 0.8 V.
+rf1p vg1p x1p 2.5meg noisy=0
+rf1n vg1n x1n 2.5meg noisy=0
+rf2p vg2p x2p 4meg noisy=0
+rf2n vg2n x2n 4meg noisy=0
+.nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+
+* summer and comparator as loads
+xsum x1p x1n x2p x2n dacp dacn sump sumn vss summer
+xcomp sump sumn clk cbit cbitb vdd vss comparator
+vclk clk_source 0 0
+rclk clk_source clk 50
+
+* summer alone, driven at its ports, for its weights and pole
+vwx1p wx1p 0 dc 0.9 ac 0
+vwx1n wx1n 0 dc 0.9 ac 0
+vwx2p wx2p 0 dc 0.9 ac 0
+vwx2n wx2n 0 dc 0.9 ac 0
+vwdp wdacp 0 dc 0.9 ac 0
+vwdn wdacn 0 dc 0.9 ac 0
+xwsum wx1p wx1n wx2p wx2n wdacp wdacn wsump wsumn vss summer
+xwcomp wsump wsumn clk wbit wbitb vdd vss comparator
+
+.control
+save all
+
+* dc gains from the input and from the dac nodes, both excitations at 1 mhz
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = 0.5
+alter @vsn[acphase] = 180
+ac lin 1 1m 1m
+let x1v_0 = v(x1p) - v(x1n)
+let ddv_0 = v(dacp) - v(dacn)
+print x1v_0 ddv_0
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vrp[acmag] = 0.5
+alter @vrn[acmag] = 0.5
+alter @vrn[acphase] = 180
+ac lin 1 1m 1m
+let x1d_0 = v(x1p) - v(x1n)
+let ddd_0 = v(dacp) - v(dacn)
+print x1d_0 ddd_0
+alter @vrp[acmag] = 0
+alter @vrn[acmag] = 0
+
+* both decisions, each with the input at the dac's level
+op
+let x1_high = v(x1p) - v(x1n)
+let x2_high = v(x2p) - v(x2n)
+let x1_cm_high = (v(x1p) + v(x1n))/2 - v(vcm)
+let x2_cm_high = (v(x2p) + v(x2n))/2 - v(vcm)
+let vg1_high = v(vg1p) - v(vg1n)
+let vg2_high = v(vg2p) - v(vg2n)
+let dac_high = v(dacp) - v(dacn)
+let vin_high = v(vinp_source) - v(vinn_source)
+print vin_high x1_high x2_high x1_cm_high x2_cm_high vg1_high vg2_high dac_high
+alter vbit dc = 0
+alter vbitb dc = {vdd}
+alter vsp dc = 0.4
+alter vsn dc = 1.4
+op
+let x1_low = v(x1p) - v(x1n)
+let x2_low = v(x2p) - v(x2n)
+let x1_cm_low = (v(x1p) + v(x1n))/2 - v(vcm)
+let x2_cm_low = (v(x2p) + v(x2n))/2 - v(vcm)
+let vg1_low = v(vg1p) - v(vg1n)
+let vg2_low = v(vg2p) - v(vg2n)
+let dac_low = v(dacp) - v(dacn)
+let vin_low = v(vinp_source) - v(vinn_source)
+print vin_low x1_low x2_low x1_cm_low x2_cm_low vg1_low vg2_low dac_low
+alter vbit dc = {vdd}
+alter vbitb dc = 0
+alter vsp dc = 1.4
+alter vsn dc = 0.4
+
+* amplifier gains at 10 hz, integrators at 25 khz and 250 khz, from the input
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = 0.5
+ac lin 1 10 10
+let ota1_gain = abs((v(x1p) - v(x1n))/(v(vg1p) - v(vg1n)))
+let ota2_gain = abs((v(x2p) - v(x2n))/(v(vg2p) - v(vg2n)))
+print ota1_gain ota2_gain
+ac lin 1 25k 25k
+let x1v_a = v(x1p) - v(x1n)
+let ddv_a = v(dacp) - v(dacn)
+let h2_a = (v(x2p) - v(x2n))/(v(x1p) - v(x1n))
+print x1v_a ddv_a h2_a
+ac lin 1 250k 250k
+let x1v_b = v(x1p) - v(x1n)
+let ddv_b = v(dacp) - v(dacn)
+let h2_b = (v(x2p) - v(x2n))/(v(x1p) - v(x1n))
+print x1v_b ddv_b h2_b
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+
+* the same from the dac, through the dac's own devices
+alter @vrp[acmag] = 0.5
+alter @vrn[acmag] = 0.5
+ac lin 1 25k 25k
+let x1d_a = v(x1p) - v(x1n)
+let ddd_a = v(dacp) - v(dacn)
+print x1d_a ddd_a
+ac lin 1 250k 250k
+let x1d_b = v(x1p) - v(x1n)
+let ddd_b = v(dacp) - v(dacn)
+print x1d_b ddd_b
+alter @vrp[acmag] = 0
+alter @vrn[acmag] = 0
+
+* summer weights at 1 khz and its pole at 20 mhz
+alter @vwx1p[acmag] = 0.5
+alter @vwx1n[acmag] = 0.5
+alter @vwx1n[acphase] = 180
+ac lin 1 1k 1k
+let weight1 = real(v(wsump) - v(wsumn))
+print weight1
+ac lin 1 20meg 20meg
+let summer_20meg = v(wsump) - v(wsumn)
+print summer_20meg
+alter @vwx1p[acmag] = 0
+alter @vwx1n[acmag] = 0
+alter @vwx2p[acmag] = 0.5
+alter @vwx2n[acmag] = 0.5
+alter @vwx2n[acphase] = 180
+ac lin 1 1k 1k
+let weight2 = real(v(wsump) - v(wsumn))
+print weight2
+alter @vwx2p[acmag] = 0
+alter @vwx2n[acmag] = 0
+alter @vwdp[acmag] = 0.5
+alter @vwdn[acmag] = 0.5
+alter @vwdn[acphase] = 180
+ac lin 1 1k 1k
+let weight_dac = real(v(wsump) - v(wsumn))
+print weight_dac
+alter @vwdp[acmag] = 0
+alter @vwdn[acmag] = 0
+
+* first integrator noise with rin, rdac and the dac, referred to the input
+alter @vsp[acmag] = 1
+noise v(x1p, x1n) vsp dec 10 1 1meg
+setplot previous
+wrdata noise_density.txt inoise_spectrum
+noise v(x1p, x1n) vsp dec 20 23 4k
+let noise_in_uv = 1e6*inoise_total
+print noise_in_uv
+.endc
