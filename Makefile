@@ -2,16 +2,25 @@ CONFIG := signoff/redsig.toml
 CORE := signoff/integ1.toml
 PYTHON ?= python3
 SIM_OUT := build/sim
+COSIM := build/cosim/sinc3.vvp
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,sf,fs
 
-.PHONY: all synth modulator layout test check signoff tone crossings clean
+.PHONY: all synth model cosim modulator layout test check signoff tone duty levels plots density crossings clean
 
-all: synth layout modulator
+all: synth model cosim layout modulator
 
 synth:
 	$(PYTHON) synth/loop.py
 
-modulator: layout
+# real-number model, one binary for every model run
+model: build/model/redsig_model
+
+build/model/redsig_model: model/redsig.sv
+	mkdir -p build/model
+	verilator --binary --timing -O3 --top-module redsig_model -Mdir build/model/obj_dir -o redsig_model model/redsig.sv
+	cp build/model/obj_dir/redsig_model $@
+
+modulator: layout cosim
 	signoff sim $(CONFIG) modulator --corner tt --samples 0 --at vin=0.5,-0.5 --out $(SIM_OUT)/modulator
 
 # magic reads the script from the root and works inside build/layout; stdin
@@ -21,29 +30,65 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
 	test -s build/layout/integ1.gds
 
+cosim: $(COSIM)
+
+# ivlng needs a timescale, which the rtl leaves to the simulator
+$(COSIM): rtl/sinc3.sv
+	mkdir -p build/cosim
+	echo '+timescale+1ns/1ps' > build/cosim/timescale.f
+	iverilog -g2012 -s sinc3 -c build/cosim/timescale.f -o $@ rtl/sinc3.sv
+
 test:
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml
 
-signoff: layout
+signoff: layout model cosim
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-check: layout
+# the unit tests and the drawn core's sign-off run beside the long one, and
+# their logs are printed after it
+check: layout model cosim
 	mkdir -p build
-	-$(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml; echo $$? > build/pytest.rc
-	-signoff run $(CORE); echo $$? > build/signoff_core.rc
-	-signoff run $(CONFIG); echo $$? > build/signoff.rc
+	rm -f build/pytest.rc build/signoff_core.rc build/signoff.rc
+	( $(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
+	( signoff run $(CORE) > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc ) & \
+	signoff run $(CONFIG); echo $$? > build/signoff.rc; wait
+	cat build/pytest.log build/signoff_core.log
 	cat signoff/pending
 	tclsh tests/tally.tcl build/pytest.xml build/pytest.rc build/signoff_core.rc build/signoff.rc
 
-# outside CI: about four hours of one core at reltol 1e-5
-tone: layout
+# outside CI: about four hours of one core at reltol 1e-5; the model runs the
+# same tone and record with and without its injected noise
+TONE_RECORD := --at record=8192 --at settle=200 --at tone_bin=9 --at lowest_bin=2 --at band_bin=32 --at half_width=2
+tone: layout model
 	signoff sim bench/tone.toml tone --corner tt --samples 0 --out $(SIM_OUT)/tone
 	$(PYTHON) bench/ideal_tone.py
+	signoff sim $(CONFIG) model --corner tt --samples 0 --at temp=27 $(TONE_RECORD) --out $(SIM_OUT)/tone_model
+
+# outside CI: the model at both ends of the allowed clock duty cycle
+duty: layout model
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --at temp=-20,85 --at high_steps=24,26 --out $(SIM_OUT)/duty
+
+# outside CI: model SNDR against input level at typical, up to the largest stable input
+LEVELS := 0.0001,0.001,0.01,0.03,0.1,0.3,0.5,0.6,0.7,0.75,0.8,0.85,0.9,0.95,1.0
+levels: layout model
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --at temp=27 --at amplitude=$(LEVELS) --out $(SIM_OUT)/levels
+
+# the datasheet's plots and corner table, from the level sweep and the model
+# at every corner and both ends of the temperature range
+plots: levels
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --at temp=-20,85 --out $(SIM_OUT)/corners
+	$(PYTHON) doc/plots.py --levels $(SIM_OUT)/levels --corners $(SIM_OUT)/corners --out doc
+
+# outside CI: bit density against dc input at typical, transistors and model
+# side by side through the agree bench
+DC_INPUTS := -0.9,-0.6,-0.3,0,0.3,0.6,0.9
+density: layout model cosim
+	-signoff sim $(CONFIG) agree --corner tt --samples 0 --at vin=$(DC_INPUTS) --out $(SIM_OUT)/density
 
 # outside CI: each block's shortest bench at the crossings of the ranges
-crossings: layout
+crossings: layout cosim
 	signoff sim bench/crossings.toml comparator ota1_ac ota2_ac startup_rail modulator --corner $(CROSSINGS) --samples 0 --out $(SIM_OUT)/crossings
 
 clean:

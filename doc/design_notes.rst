@@ -318,3 +318,20 @@ machine's 8 cores with nothing else running) took 26 min 29 s of wall time
 and 153 minutes of CPU time. The unit tests took 2 min 45 s, the drawn core's
 sign-off about 2 minutes and the whole-modulator configuration the rest, most
 of it in the twelve extracted modulator runs.
+
+Decimator in the modulator deck
+-------------------------------
+
+The modulator deck runs rtl/sinc3.sv in Icarus through d_cosim, behind
+adc_bridge stages on clk and bit. Any XSPICE device makes ngspice cut trtol
+from 7 to 1 for the whole circuit: on the first 130 cycles at tt the
+transient took 67,568 timepoints instead of 34,940. The deck sets
+``xtrtol=7``, which keeps the analog step control of the run without the
+decimator (34,950 timepoints). The 520-cycle run at tt and Vin = +0.5 V then
+printed the same density (0.75002), x1 rms and power as without it, x2 rms
+191.3 mV against 192.1 mV, and ``word_error`` = 28 LSB (word 16356).
+
+Icarus starts the decimator's inputs at 0 and resets only on a falling
+rst_n, so a reset held low from time 0 never clears the registers and the
+word stays unknown. The bench's rst_n starts high, falls when the supply
+ramp ends and rises half a clock before the first clock edge.

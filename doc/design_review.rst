@@ -6,7 +6,8 @@ specification, the plan and the locked limits. They worked concrete cases by
 hand and with short calculations of the sampled loop, and ran no circuit
 simulation. A second reading of the plan added the noise case R1, and a
 review of the first cut, with its benches run at crossings outside the locked
-corners and the kit's Magic generators tried, added R2 to R10. The table
+corners and the kit's Magic generators tried, added R2 to R10, R9 from the
+plan for the model. The table
 keeps each failing case, the fix taken and the test or run that covers it.
 Where the covering part is not built yet, its row in ``signoff/pending`` says
 so.
@@ -27,15 +28,16 @@ so.
      - serious
      - The centring is computed over the whole spread, swings are sized at
        -27 %, and the SNDR row runs at both temperature ends of every corner.
-     - ``sndr`` row (model, pending); centring sweep in
-       ``tests/test_synth.py``
+     - ``sndr`` row (model, every corner at -20 C and 85 C); centring sweep
+       in ``tests/test_synth.py``
    * - D2
      - With about 80 dB of ideal SQNDR, a 4 MHz OTA lag at ff_hot took the
        SNDR to 77.9 dB.
      - serious
      - Both OTAs are designed for about 7 MHz at typical, the synthesis
        includes each corner's lag, and the noise budget is 18 uV.
-     - ``ota1_ugf`` row; ``sndr`` row (pending)
+     - ``ota1_ugf`` row; ``sndr`` row, whose model carries each corner's
+       OTA lag
    * - D3
      - pfet_01v8 has a threshold of 1.14 V at ss and -20 C, which leaves the
        NMOS input pair in triode at 1.62 V.
@@ -50,7 +52,9 @@ so.
      - The modulator bench prints the rms of x1 and x2, and the agreement
        bench holds them against the model.
      - ``x1_rms_mv`` and ``x2_rms_mv`` from ``modulator``; ``x1_gap`` and
-       ``x2_gap`` rows and the x2 fault (pending)
+       ``x2_gap`` rows at every corner. No planted fault is aimed at them,
+       because its copy would rerun six transistor runs (R8); the circuit
+       fault that moves the model is aimed at ``sndr``.
    * - D5
      - A CMFB latched at a rail settles at once and passes a start-up figure
        taken against the final value.
@@ -70,7 +74,7 @@ so.
      - serious
      - The modulator bench runs the decimator RTL through d_cosim and prints
        the settled word.
-     - ``word_error`` row (decimator not built, pending)
+     - ``word_error`` row; the logic bench
    * - D8
      - The reference at 1.4 V forward-biases the DAC PMOS wells while vdd
        ramps from 0.
@@ -88,14 +92,15 @@ so.
      - The synthesis tests the uncentred set against L(z) and the built set
        against its own scaled loop. The datasheet gives the NTF built at each
        corner.
-     - ``tests/test_synth.py``; datasheet table (pending with the model)
+     - ``tests/test_synth.py``; the datasheet's table of the loop built at
+       each corner, from the model's block simulations
    * - D10
      - The half-period loop delay is the clock's high time, and a 55 % duty
        cycle took the ideal SQNDR at ff_hot to 78.4 dB.
      - minor
      - The datasheet allows 48 to 52 % and gives the model's SNDR at both
        ends.
-     - model runs at 48 % and 52 % (pending with the model)
+     - ``make duty``, recorded in the datasheet
    * - R1
      - A model fed only OTA1's own noise leaves out Rin and Rdac and does not
        double OTA1's noise at the modulator input. At the worst corner it
@@ -104,7 +109,9 @@ so.
      - The model injects, once at the modulator input, the noise of the whole
        first integrator (Rin, Rdac and the DAC connected) referred to the
        differential input by .noise.
-     - ``noise_in_uv`` from ``ota1_ac``; the model (pending)
+     - ``noise_in_uv`` from ``ota1_ac``; the model bench's .noise of integ1
+       with the DAC block connected, injected as a seeded record, and its
+       ``sndr`` row
    * - R2
      - Magic's generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and
        5.73 um and MIM units of at most 30 um square. Asked for a 49 um unit
@@ -172,6 +179,18 @@ so.
        takes 3 samples at each input at typical, and the CPU time of one
        modulator run and the CI wall time are recorded in the design notes.
      - ``startup_rail`` and ``density_mismatch`` rows; design notes
+   * - R9
+     - With 32 model steps a period the half-period delay is 16 steps, so
+       48 % and 52 % duty cycle fall between steps and were simulated as
+       46.9 % and 50 % or 53.1 %. A 30.5 ns step is also longer than a
+       7 MHz amplifier's time constant, which an explicit update makes ring.
+     - serious
+     - The model takes 50 steps a period (24 and 26 steps are 48 % and
+       52 %), and each integrator's pole and lag are updated by their exact
+       exponentials for an input held over the step.
+     - ``tests/test_model.py`` (one period against the exact solution at
+       24, 25 and 26 steps, and the sampled loop of the synthesis);
+       ``make duty``
    * - R10
      - A -6 dBFS tone record of 8192 clocks through the transistor modulator
        read 77.3 to 80.3 dB SNDR depending on the solver settings, against
