@@ -2,13 +2,16 @@ Redsig datasheet
 ================
 
 Redsig is a second-order continuous-time sigma-delta modulator with a CIFF
-loop, a 1-bit quantizer and an NRZ resistor DAC. It samples at 1.024 MHz with
-an OSR of 128, so the signal band is 4 kHz. The comparator decides at the
-rising clock edge and its output flip-flop moves the DAC at the falling edge,
-half a period later. A direct DAC path into the summing node compensates that
-delay. The first integrator (integ1) is drawn and signed off after extraction,
-and the other blocks are schematics. The figures below say where each comes
-from.
+loop, a 1-bit quantizer and an NRZ resistor DAC, followed by a sinc3
+decimator. It samples at 1.024 MHz with an OSR of 128, so the signal band is
+4 kHz, and the decimator delivers 16-bit words at 8 kHz. The comparator
+decides at the rising clock edge and its output flip-flop moves the DAC at the
+falling edge, half a period later. A direct DAC path into the summing node
+compensates that delay. The first integrator (integ1) is drawn and signed off
+after extraction, and the other analog blocks are schematics. The decimator
+is synthesisable SystemVerilog and closes timing through the kit's OpenROAD
+flow on sky130hd. Every figure below names its source (model, schematic or
+extracted layout) and the run that made it.
 
 Ports
 -----
@@ -35,12 +38,44 @@ Ports
      - output
      - bit stream, 1 when the loop filter output is positive, valid from
        just after the falling clock edge
+   * - rst_n
+     - input
+     - decimator reset, asynchronous, active low
+   * - data[15:0]
+     - output
+     - decimator word, two's complement, (Vin/Vref) 32768 at full settling
+   * - valid
+     - output
+     - one clock high each time data changes, every 128 clocks (8 kHz)
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
 
-Operating conditions are -20 to 85 C. The bit density follows
-(1 + Vin/Vref)/2.
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -20 to 85 C
+   * - input
+     - 0.9 V common mode, 1 kOhm source a leg
+   * - reference
+     - 1.4 V and 0.4 V through 50 Ohm, ramped with vdd
+   * - bias
+     - 5 uA into ibias
+   * - clock
+     - 1.024 MHz, 48 to 52 % duty cycle, 1 ns edges
+   * - bit load
+     - one flip-flop input of the kit's standard cells
+
+The bit density follows (1 + Vin/Vref)/2, and the settled decimator word
+follows (Vin/Vref) 32768.
 
 Loop
 ----
@@ -91,6 +126,96 @@ Its NTF denominator and out-of-band gain at the spread's ends are:
    * - +32 %
      - z^3 - 1.3044z^2 + 0.3878z + 0.0615
      - 1.52
+
+Each corner builds its own loop, because the kit moves the integrator time
+constants and the OTAs add lag. The model bench measures both on the
+circuit, and the table gives the loop that results, with k0 held at the
+synthesis's value and the other coefficients scaled with it. The NTF
+denominator leaves out the OTA lag. Noise is the integrated input noise of
+integ1 from 23 Hz to 4 kHz, an estimate from .noise, and SNDR is the model's
+on the test tone with and without that noise injected (``make plots``,
+integ1 extracted, the other blocks schematic).
+
+.. include:: corner_table.rst
+
+Decimator
+---------
+
+rtl/sinc3.sv is a Hogenauer sinc3 decimator by 128. Three integrators run at
+the bit rate on 22-bit registers, and three combs run once every 128 clocks,
+so the bit enters as 0 or 1 and the comb output U lies between 0 and 2^21.
+The word is (U + 16) >> 5 minus 32768, saturated to 32767, which rounds U to
+17 bits and offsets it to two's complement. A 7-bit counter strobes valid for
+one clock as each word is registered. After reset the first three words are
+partial sums, and the fourth (clock 511) is the first whole one. The
+decimator samples bit at the rising edge, half a period after the
+comparator's flip-flop moved it. The figures below are from the same
+``make check`` as the results further down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - words compared with the bench's own sinc3 sum
+     - 1408, no failure
+     - ``logic`` bench, Verilator, model bit stream and five directed cases
+   * - unknown output bits after reset
+     - 0
+     - ``logic`` bench, Icarus
+   * - worst setup slack, slow and fast views, 5 % derate
+     - 436.6 ns
+     - ``flow`` bench, routed sky130hd netlist with its parasitics
+   * - worst hold slack, slow and fast views, 5 % derate
+     - 0.189 ns
+     - ``flow`` bench
+   * - routing, antenna and unrouted-net violations
+     - 0
+     - ``flow`` bench
+   * - cells after synthesis
+     - 1,105 (156 flip-flops), 10,300 um2
+     - ``flow`` bench, Yosys statistics
+
+The slow and fast views are the kit's ss_n40C_1v60 and ff_n40C_1v95, the
+kit having none at -20 C or 85 C.
+
+Real-number model
+-----------------
+
+model/redsig.sv carries the long records. Each integrator is a pole and a
+lag in series, y' = g u - a y and x' = w (y - x), updated by its exact
+exponentials over 50 steps a clock period, with the input held over each
+step. The summer adds x1, x2 and the DAC level with its three weights behind
+its pole, the comparator decides at the rising edge, and the DAC moves at the
+falling edge, after 25 steps (24 and 26 for 48 % and 52 % duty cycle).
+
+At each corner and temperature the model bench simulates the blocks through
+the same netlists as the whole-circuit runs, with integ1 extracted, and takes
+the model's parameters from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - integrator gains g and lags w
+     - AC response of x1 from the input and from the DAC nodes, and of x2
+       from x1, fitted at 25 kHz and 250 kHz
+   * - leaks a
+     - each OTA's gain at 10 Hz
+   * - summer weights and pole
+     - AC response of the summer at 1 kHz and 20 MHz, loaded by the
+       comparator
+   * - DAC levels and OTA1 offset
+     - operating points at both decisions
+   * - input noise
+     - .noise of integ1 with Rin, Rdac and the DAC block connected, referred
+       to the differential input
+
+The noise is injected once at the input as a seeded record shaped to the
+.noise density. ngspice has no periodic noise analysis, so the injected
+noise is an estimate.
 
 Components
 ----------
@@ -145,11 +270,12 @@ Results
 -------
 
 From ``make check`` in a clean clone (``signoff run signoff/integ1.toml`` and
-``signoff run signoff/redsig.toml``) at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
-integ1 is simulated as extracted from its layout with capacitance only, and
-the other blocks as schematics with estimated wire loads. The AC rows run at
--20 C and 85 C at each corner. Noise figures are estimates from .noise.
+``signoff run signoff/redsig.toml``, both SIGNOFF PASS) at tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+res and cap low). integ1 is simulated as extracted from its layout with
+capacitance only, and the other blocks as schematics with estimated wire
+loads. The AC and model rows run at -20 C and 85 C at each corner. Noise
+figures are estimates from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -159,76 +285,296 @@ the other blocks as schematics with estimated wire loads. The AC rows run at
      - ss_cold
      - ff_hot
      - Limit
+     - Source
+   * - model SNDR, -6 dBFS at 1007.8 Hz, dB (-20 / 85 C)
+     - 80.81 / 80.18
+     - 79.66 / 79.49
+     - 80.29 / 80.85
+     - 78
+     - model
+   * - model SNDR without the injected noise, dB (-20 / 85 C)
+     - 81.55 / 81.06
+     - 80.67 / 80.43
+     - 80.76 / 80.98
+     -
+     - model
+   * - integ1 input noise 23 Hz to 4 kHz, uV (-20 / 85 C)
+     - 11.7 / 13.9
+     - 12.1 / 14.4
+     - 11.3 / 13.4
+     - 18 budget
+     - extracted, model bench's .noise estimate
    * - density error, Vin = +0.5 / -0.5 V
      - 0.00002 / 0.00002
      - 0.00003 / 0.00003
-     - 0.00002 / 0.00003
+     - 0.0025 / 0.00003
      - 0.02
+     - transistors
+   * - model against transistors, density (+0.5 / -0.5 V)
+     - 0.00002 / 0.00002
+     - 0.00003 / 0.00003
+     - 0.0025 / 0.00003
+     - 0.015
+     - model and transistors
+   * - model against transistors, x1 rms, %
+     - 2.6 / 0.1
+     - 4.8 / 0.1
+     - 8.1 / 1.2
+     - 20
+     - model and transistors
+   * - model against transistors, x2 rms, %
+     - 0.2 / 0.3
+     - 0.6 / 5.0
+     - 12.7 / 1.0
+     - 20
+     - model and transistors
+   * - x1 rms, mV (Vin = +0.5 V)
+     - 90.2
+     - 72.1
+     - 129.5
+     -
+     - transistors
+   * - x2 rms, mV (Vin = +0.5 V)
+     - 191
+     - 174
+     - 241
+     -
+     - transistors
+   * - decimator word error at cycle 512, LSB (+0.5 / -0.5 V)
+     - 28 / 29
+     - 20 / 22
+     - 27 / 31
+     - 328
+     - transistors with the RTL in d_cosim
    * - start-up, us (from the rails)
      - 15.9 (7.0)
      - 19.0 (11.2)
      - 13.6 (19.1)
      - 50
+     - transistors
    * - power, uW
      - 159
      - 140
      - 179
      - 300 at tt
-   * - x1 rms, mV (Vin = +0.5 V)
-     - 90.2
-     - 72.1
-     - 124.1
-     -
-   * - x2 rms, mV (Vin = +0.5 V)
-     - 192
-     - 174
-     - 232
-     -
+     - transistors
    * - OTA1 offset sigma, mV (30 samples)
      - 0.268
      - 0.272
      - 0.265
      - 1.2
+     - extracted
    * - OTA1 offset mean, mV
      - -0.046
      - -0.045
      - -0.046
      - +-0.5
+     - extracted
    * - OTA1 loop unity-gain frequency, MHz (-20 / 85 C)
      - 7.65 / 5.29
      - 7.65 / 5.06
      - 7.81 / 5.51
      - 4
+     - extracted
    * - OTA1 phase margin, deg
      - 76.0 / 72.0
      - 83.5 / 79.7
      - 66.7 / 63.9
      - 55
+     - extracted
    * - OTA1 CMFB phase margin, deg
      - 66.7 / 65.6
      - 70.9 / 69.4
      - 61.9 / 61.7
      - 45
+     - extracted
    * - OTA2 phase margin, deg
      - 87.3 / 81.8
      - 93.4 / 87.1
      - 80.2 / 76.0
      - 45
-   * - integ1 input noise 23 Hz to 4 kHz, uV (-20 / 85 C)
-     - 11.5 / 13.7
-     - 11.9 / 14.1
-     - 11.1 / 13.2
-     - 18 budget
+     - schematic
    * - OTA1 noise at 1 kHz, nV/rtHz (-20 / 85 C)
      - 65 / 76
      - 66 / 76
      - 65 / 76
      - 100
+     - schematic OTA1 alone, .noise estimate
 
-The offset rows come from 30 fixed-seed mismatch samples a corner on the
-extracted integ1 alone, with OTA1 in unity feedback through integ1's ports.
-The comparator
-makes no wrong decision in 28 at any corner. The crossings outside these
-corners are tabled in doc/design_notes.rst, and every row held there too.
+The transistor rows run the whole modulator, integ1 extracted, with the
+decimator's RTL acting on the bit through d_cosim. Three fixed-seed mismatch
+samples at each input at tt keep the density error within 0.00003 and the
+word error within 38 LSB. The offset rows come from 30 fixed-seed mismatch
+samples a corner on the extracted integ1 alone, with OTA1 in unity feedback
+through integ1's ports. The comparator makes no wrong decision in 28 at any
+corner. The crossings outside these corners are tabled in
+doc/design_notes.rst, and every row held there too.
 
-The model SNDR and the decimator are not built in this revision.
+At ff_hot and Vin = +0.5 V one decision in 400 leaves the 1110 pattern
+(density 0.74752), while the model keeps it. That run's x1 and x2 rms are
+8 % and 13 % above the model's, the largest gaps in the table. Without the
+decimator in the deck the same run kept the pattern (density 0.75002) with
+gaps of 4 % and 9 %, so the slip is taken as a decision that the solver
+leaves marginal at this rational input.
+
+The worst model SNDR is 79.49 dB at ss_cold and 85 C, where the noise takes
+0.94 dB off. The injected noise costs 0.1 to 1.0 dB over the corners.
+
+.. image:: model_spectrum.png
+   :width: 500
+
+The spectrum is the model's output at ss_cold and 85 C, 2^17 clocks under a
+Hann window (``make plots``).
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure with the fault
+   * - OTA2 nulling resistor shorted
+     - ``ota2_pm``
+     - 42.6 deg at ff_hot, -20 C
+   * - direct DAC path uncrossed in the summer
+     - ``sndr`` (model)
+     - 69.5 to 72.5 dB at every corner
+   * - a resistor chain link missing in the integ1 layout
+     - LVS of integ1
+     - mismatch
+   * - rounding term dropped in the decimator
+     - ``logic_bench``
+     - 551 failing words
+
+SNDR against input level
+------------------------
+
+From ``make levels`` (model at tt and 27 C, integ1 extracted). The loop
+stays stable up to -0.45 dBFS, where the SNDR has fallen to 64 dB, and
+overloads at full scale.
+
+.. image:: sndr_level.png
+   :width: 500
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level, dBFS
+     - -80
+     - -60
+     - -40
+     - -20
+     - -10.5
+     - -6
+     - -3.1
+     - -1.9
+     - -0.9
+     - -0.45
+     - 0
+   * - SNDR, dB
+     - 13.2
+     - 24.6
+     - 47.1
+     - 67.1
+     - 77.6
+     - 81.1
+     - 79.2
+     - 76.2
+     - 70.0
+     - 63.9
+     - 46.6
+
+Clock duty cycle
+----------------
+
+From ``make duty`` (model, injected noise, -6 dBFS). The loop delay is the
+clock's high time, which the model steps in 24 and 26 fiftieths of a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 48 %, -20 / 85 C
+     - 52 %, -20 / 85 C
+   * - tt
+     - 80.97 / 80.33
+     - 81.35 / 80.48
+   * - ss_cold
+     - 80.51 / 78.75
+     - 79.59 / 78.79
+   * - ff_hot
+     - 81.19 / 81.37
+     - 79.11 / 79.83
+
+The worst is 78.75 dB at ss_cold, 85 C and 48 %.
+
+Density against DC input
+------------------------
+
+DENSITY_TABLE
+
+Model against the transistor tone record
+----------------------------------------
+
+``make tone`` runs the whole modulator at tt on a -6 dBFS tone at bin 9 of
+8192 clocks after 200 to settle (Hann window, noise from bin 2 to bin 32),
+with the schematic integ1, reltol = 1e-4 and a 20 ns step limit, and the model
+on the same tone and record with integ1 extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SNDR, dB
+     - HD2, dBc
+   * - transistors
+     - 80.3
+     - -95.3
+   * - model, no injected noise
+     - 80.66
+     - -93.7
+   * - model, injected noise
+     - 80.47
+     -
+   * - ideal sampled loop, same tone phase
+     - 79.9
+     - -95.5
+
+The transistor figures are those of the tone record after the flip-flop fix,
+in doc/design_notes.rst, and the model's are from ``signoff sim`` of the
+model bench as ``make tone`` runs it. The model lies 0.4 dB from the
+transistors. The transistor record's solver
+convergence is not shown, because its runs at reltol = 1e-5 and tighter did
+not finish in the time at hand, and ``signoff/pending`` lists it.
+
+Stretch row
+-----------
+
+The 84 dB stretch row lies beyond this NTF's ideal SQNDR at -6 dBFS.
+``python3 synth/loop.py`` simulates the ideal sampled loop on 2^17 clocks at
+8 tone phases. With the built time constants and no OTA lag it gives
+81.1 dB (``sqndr_rc_nom_nolag_db``), and over every scaling of the integrator
+gains from 0.70 to 1.80 it gives at most 83.4 dB with a 7 MHz OTA lag and
+83.2 dB with 4 MHz (``highest_sqndr_fu7_db``, ``highest_sqndr_fu4_db``), so
+no tuning of this loop reaches 84 dB before any circuit noise. The model's
+best corner reads 80.85 dB.
+
+Limits of what was simulated
+----------------------------
+
+- Device noise is not simulated in any transient. The model injects integ1's
+  input noise from .noise, and leaves out the noise of OTA2, the summer, the
+  comparator and the reference, which the loop shapes.
+- The model's blocks are linear. Slew, the comparator's offset and
+  metastability, clock jitter and the DAC's edge asymmetry are not in it.
+- The SNDR rows come from the model alone. The only transistor spectrum is
+  the 8192-clock record at tt on the schematic integ1.
+- integ1 is extracted with capacitance only. The other blocks are schematics
+  with estimated wire loads, and no layout exists for them.
+- The decimator is timed and routed on sky130hd as a separate block. Its
+  connection to the modulator, and the modulator's bit through it in
+  silicon, are not laid out.
+- Mismatch is sampled at tt only, three samples at each input for the whole
+  modulator and 30 for OTA1's offset.

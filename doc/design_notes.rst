@@ -313,11 +313,10 @@ the record against the solver settings is therefore not shown, and
 records each took about 1.6 hours of one core on a loaded machine, against
 38 minutes expected from the 520-cycle modulator run.
 
-The whole of CI (``bash .ci/run`` with an empty HOME in a clean clone, on this
-machine's 8 cores with nothing else running) took 26 min 29 s of wall time
-and 153 minutes of CPU time. The unit tests took 2 min 45 s, the drawn core's
-sign-off about 2 minutes and the whole-modulator configuration the rest, most
-of it in the twelve extracted modulator runs.
+Before the model and the decimator, the whole of CI (``bash .ci/run`` with
+an empty HOME in a clean clone, on this machine's 8 cores with nothing else
+running) took 26 min 29 s of wall time and 153 minutes of CPU time, most of it
+in the twelve extracted modulator runs.
 
 Decimator in the modulator deck
 -------------------------------
@@ -335,3 +334,87 @@ Icarus starts the decimator's inputs at 0 and resets only on a falling
 rst_n, so a reset held low from time 0 never clears the registers and the
 word stays unknown. The bench's rst_n starts high, falls when the supply
 ramp ends and rises half a clock before the first clock edge.
+
+Operating point of the model's block bench
+------------------------------------------
+
+The model bench first carried the loop-gain benches' 10 MOhm across C1 and
+trimmed the input in ngspice until x1 sat near zero. Rin and Rdac differ by
+the 1 kOhm source, which at the bench's dc gain of 40 put x1 near 0.1 V and,
+through OTA2's gain of 8, x2 near 0.8 V, past the 0.5 V on-point check. The
+trim itself failed at ss_cold and -20 C. Separate operating points at inputs
+0.5 mV apart gave x1 of 96, 76, 56, 2 and 17 mV, and the 2 mV point had the
+virtual grounds 5.8 mV apart, a false solution. The bench now puts 2.5 MOhm
+across C1, holds each decision's input at exactly the reference, and rejects
+any operating point with a virtual ground more than 1 mV off. The fit removes
+the bench resistors' pole, and the leak comes from the OTA gain at 10 Hz.
+
+The dac nodes follow x1 through R1s and R0 into the DAC's on-resistance
+(6 % of the input at dc with the bench gain), so the input path's gain is
+taken with the dac nodes' share removed, from a second excitation through the
+references.
+
+Under signoff the first agreement run stopped with no figure, because the
+bench's scan for ngspice errors matched ``density_error``. The scan now
+matches only lines that begin with an error.
+
+Solver of the modulator deck
+----------------------------
+
+Trapezoidal integration cut a 60-cycle run at tt by 27 % against gear, but
+the 520-cycle run at Vin = +0.5 V then gave a density of 0.74752 instead of
+0.75002, with x1 and x2 rms within 1 %. The deck stays on gear with
+reltol = 1e-4. The flip-flop of the kit's cells that loads bit takes about a
+quarter of each run's time (64 s against 86 s for 60 cycles).
+
+CI time
+-------
+
+With the model, the agreement bench, the decimator in the modulator deck, the
+logic and flow benches and the two new faults, the whole of CI (``bash
+.ci/run`` with an empty HOME in a clean clone of the commit "Model spectrum at
+the worst corner, SNDR against level and the corner loop table", 8 cores and
+nothing else running) took 42 min 48 s of wall time and passed. The
+whole-modulator configuration took 40 min (spec checks 2413 s, faults
+119 s). The unit tests (4 min 18 s) and the drawn core's sign-off (4 min
+25 s) now run beside it.
+
+The time is set by the 21 whole-modulator transients (6 for density, start-up,
+power and the word, 6 mismatch samples, 6 in the agreement bench and 3 short
+start-ups from the rails). With all 8 cores busy each 520-cycle run took 13 to
+15 minutes, against 9.5 minutes alone on an idle machine (66 s for the first
+60 cycles), so the configuration is bound by CPU at about 300 core-minutes.
+The plan's 3.5 minutes a run is missed by a factor of about 3. Attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - unit tests and the drawn core's sign-off beside the long configuration
+     - kept; saves their 8.7 minutes of wall time
+   * - trapezoidal integration
+     - 27 % less time on 60 cycles, but the 520-cycle run at tt and +0.5 V
+       read a density of 0.74752 instead of 0.75002; not kept
+   * - KLU in place of the sparse solver
+     - 13 % more time on 60 cycles; not kept
+   * - reltol 3e-4
+     - 29 % less time on 60 cycles, not kept, because reltol 1e-4 is what keeps
+       small decisions right (see Solver tolerance on small decisions)
+   * - decimator left out
+     - 5 % of the run's time
+
+The CI time stays listed in signoff/pending with this figure.
+
+Density slip at ff_hot
+----------------------
+
+With the decimator in the deck, the ff_hot run at Vin = +0.5 V read a density
+of 0.747521, one decision in 400 off the 1110 pattern. The agreement bench's
+transistor run at the same corner and input, made before the decimator was
+added (``signoff sim`` of the agree bench), read 0.75002 with x1 and x2 rms
+4.2 % and 9.4 % from the model. On the first 130 cycles at tt the transient
+takes the same number of steps with and without the decimator to within
+0.1 % (with ``xtrtol``), so the slip is taken as a decision that the solver
+leaves marginal at this rational input. With it, x1 and x2 rms rose to
+129.5 mV and 240.8 mV, 8 % and 13 % above the model's. Every row held.

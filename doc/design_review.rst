@@ -178,7 +178,10 @@ so.
      - startup_rail is a 60 us deck of its own, the density mismatch row
        takes 3 samples at each input at typical, and the CPU time of one
        modulator run and the CI wall time are recorded in the design notes.
-     - ``startup_rail`` and ``density_mismatch`` rows; design notes
+     - ``startup_rail`` and ``density_mismatch`` rows; design notes. With
+       the agreement bench and the decimator in the deck, CI took 42 min
+       48 s, over its 30 minutes, and ``ci-time`` in ``signoff/pending``
+       keeps it open
    * - R9
      - With 32 model steps a period the half-period delay is 16 steps, so
        48 % and 52 % duty cycle fall between steps and were simulated as

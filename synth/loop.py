@@ -443,6 +443,7 @@ def centring(coefficients, record, phases, unity_gains, summer_lag):
         figures[f"worst_sqndr_{label}_db"] = worst_over_spread(CURVE_GAINS, curve, factor)
         figures[f"best_factor_{label}"] = alone
         figures[f"worst_sqndr_best_{label}_db"] = alone_worst
+        figures[f"highest_sqndr_{label}_db"] = float(np.max(curve))
     for candidate in (1.00, 1.05, 1.10, 1.15, 1.20):
         index = int(np.argmin(np.abs(CENTRING_FACTORS - candidate)))
         figures[f"worst_sqndr_c{round(candidate * 100)}_db"] = table[index]

@@ -2,7 +2,8 @@
 
 Redsig is a second-order continuous-time sigma-delta modulator on SKY130 for
 the biopotential and body-temperature channel of a wearable monitor chip. It
-turns a 4 kHz band into a 1-bit stream at 1.024 MHz (OSR 128). The loop is a
+turns a 4 kHz band into a 1-bit stream at 1.024 MHz (OSR 128), and a sinc3
+decimator turns the stream into 16-bit words at 8 kHz. The loop is a
 CIFF filter with a 1-bit quantizer and an NRZ resistor DAC. The comparator
 decides at the rising clock edge and the DAC moves at the falling edge, so the
 loop delay is exactly half a period, and a direct DAC path into the summing
@@ -16,7 +17,7 @@ differential around a 0.9 V common mode.
                Rdac ────┘                 │  └────────────────────────────────┤   (StrongARM, SR latch,
  └──────────────▲─────────────────────────┘                          R0 ─────┘    falling-edge flip-flop)
                 └──────────── dacp/dacn ◄── dac (vrefp/vrefn rails) ◄───────────────────────────────── bit
- ibias ── bias ── OTA currents, vcm
+ ibias ── bias ── OTA currents, vcm                                   bit ── sinc3 ── data[15:0], valid
 ```
 
 | Cell | File | Contents |
@@ -30,27 +31,55 @@ differential around a 0.9 V common mode.
 | comparator | spice/comparator.spice | clock buffer, StrongARM, NAND SR latch, flip-flop on the falling edge with a differential slave |
 | dac | spice/dac.spice | two inverters on vrefp and vrefn, PMOS wells on vrefp |
 | bias | spice/bias.spice | mirror tree from ibias, vcm divider from the references |
+| sinc3 | rtl/sinc3.sv, flow/ | Hogenauer sinc3 decimator by 128, 22-bit registers, rounded and saturated 16-bit words |
+| model | model/redsig.sv | real-number model of the loop in Verilator, parameters from each corner's block simulations |
 
-The loop synthesis is in synth/loop.py, the benches in bench/, the layout
-script in layout/, and the datasheet, design review and design notes in doc/.
+The loop synthesis is in synth/loop.py, the benches in bench/ (the model,
+agreement and logic benches as Tcl scripts), the decimator's testbenches in
+tb/, its OpenROAD flow in flow/, the layout script in layout/, and the
+datasheet, design review and design notes in doc/.
 Every resistor and capacitor uses a width and unit size that the kit's Magic
 generators draw, so the schematics match what is drawn.
 
+## Quick start
+
+On a fresh design machine (ngspice, Magic, netgen, KLayout, Verilator,
+Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
+`$PDK_ROOT` and `signoff` already installed), one command installs the rest
+of what the project uses, the Tcl shell and the Python packages:
+
+```
+sudo .ci/install
+make
+make check
+```
+
+`make` runs the loop synthesis, builds the model, the decimator's Icarus
+object and the integ1 layout, and simulates the whole modulator at tt for
+Vin = +-0.5 V. `make check` runs the unit tests and both sign-off
+configurations, prints signoff/pending and closes with a count.
+
 ## Results
 
-From `make check` on this revision in a clean clone (`signoff run
-signoff/integ1.toml` and `signoff run signoff/redsig.toml`, corners tt,
-ss_cold and ff_hot). integ1 is simulated as extracted from its layout
-(capacitance only), and every other block as its schematic with estimated wire
-loads. Worst case over corners, both DC inputs and both temperature ends where
-the row has them. Noise is an estimate from .noise, because ngspice has no
-periodic noise analysis.
+From `make check` on this revision in a clean clone with an empty HOME
+(`signoff run signoff/integ1.toml` and `signoff run signoff/redsig.toml`,
+both SIGNOFF PASS, corners tt, ss_cold and ff_hot). integ1 is simulated as
+extracted from its layout (capacitance only), and every other block as its
+schematic with estimated wire loads. Worst case over corners, both DC inputs
+and both temperature ends where the row has them. Noise is an estimate from
+.noise, because ngspice has no periodic noise analysis.
 
 | Figure | Worst | Limit | Source |
 |---|---|---|---|
-| bit density error, Vin = +-0.5 V | 0.00003 (ss_cold) | 0.02 | whole modulator, integ1 extracted |
+| model SNDR, -6 dBFS at 1007.8 Hz, 4 kHz band | 79.49 dB (ss_cold, 85 C) | 78 dB | model, parameters from the block simulations, integ1 extracted |
+| model SNDR, stretch row | 79.49 dB | 84 dB, stretch | model; beyond the NTF's ideal SQNDR, see the datasheet |
+| model SNDR at 48 % and 52 % clock duty cycle | 78.75 dB (ss_cold, 85 C, 48 %) | 78 dB | model, `make duty` |
+| bit density error, Vin = +-0.5 V | 0.0025 (ff_hot, +0.5 V) | 0.02 | whole modulator, integ1 extracted |
 | bit density error at typical | 0.00002 | 0.02 | whole modulator, integ1 extracted |
 | bit density error, 3 mismatch samples at typical | 0.00003 | 0.02 | whole modulator, integ1 extracted |
+| model against transistors, bit density | 0.0025 (ff_hot, +0.5 V) | 0.015 | model and whole modulator |
+| model against transistors, x1 and x2 rms | 8.1 % and 12.7 % (ff_hot, +0.5 V) | 20 % | model and whole modulator |
+| decimator word at cycle 512 | 38 LSB (tt, mismatch sample) | 328 LSB | whole modulator with the RTL in d_cosim |
 | start-up to within 20 mV of vcm | 19.0 us (ss_cold) | 50 us | whole modulator, integ1 extracted |
 | start-up from OTA outputs at vdd | 19.1 us (ff_hot) | 50 us | whole modulator, integ1 extracted |
 | power at tt, 1.8 V, 27 C | 159 uW | 300 uW | whole modulator, integ1 extracted |
@@ -62,32 +91,46 @@ periodic noise analysis.
 | OTA2 phase margin | 76.0 deg (ff_hot, 85 C) | 45 deg | schematic |
 | OTA2 CMFB phase margin | 59.6 deg (ff_hot, 85 C) | 45 deg | schematic |
 | OTA1 input pair drain-source voltage | 599 mV (ss_cold, -20 C) | 150 mV | integ1 extracted |
-| integ1 noise at the input, 23 Hz to 4 kHz | 14.1 uV (ss_cold, 85 C) | 18 uV budget | integ1 extracted, .noise estimate |
+| integ1 noise at the input, 23 Hz to 4 kHz | 14.4 uV (ss_cold, 85 C) | 18 uV budget | integ1 extracted, .noise estimate |
 | comparator wrong decisions | 0 of 28 | 0 | schematic |
+| decimator words against the bench's reference | 0 failures in 1408 | 0, at least 256 | RTL, Verilator |
+| decimator unknown bits after reset | 0 | 0 | RTL, Icarus |
+| decimator setup and hold slack, slow and fast, 5 % derate | 436.6 ns and 0.189 ns | 0 | routed sky130hd netlist |
+| decimator routing, antenna and unrouted-net violations | 0 | 0 | routed sky130hd netlist |
 | integ1 area | 79,492 um2 | reported | layout |
-| model SNDR | not built | 78 dB | model |
 
-The crossings outside the locked corners, the tone records and the run times
-are in doc/design_notes.rst.
+Four planted faults (OTA2's nulling resistor shorted, the summer's direct DAC
+path uncrossed, a resistor link missing in the integ1 layout and the
+decimator's rounding term dropped) are each caught by their rows. The
+datasheet in doc/datasheet.rst gives every corner, the loop each corner
+builds, SNDR against level and duty cycle, and the limits of what was
+simulated. The crossings outside the locked corners, the tone records and the
+run times are in doc/design_notes.rst.
 
-The model, its agreement with the transistors and the sinc3 decimator are not
-built yet. signoff/pending lists each open item with its reason, and
-`make check` prints it.
+The whole of `make check` took 42 min 48 s of wall time on the machine's 8
+cores, over the 30 minutes that CI aims at. signoff/pending lists it with the
+tone record, and `make check` prints that list.
 
 ## Building and checking
 
 | Command | What it does |
 |---|---|
-| `make` | loop synthesis, the integ1 layout, then the whole modulator at tt for Vin = +-0.5 V |
+| `make` | loop synthesis, the model, the decimator's Icarus object, the integ1 layout, then the whole modulator at tt for Vin = +-0.5 V |
 | `make layout` | runs layout/integ1.tcl in Magic and writes build/layout/integ1.gds |
+| `make model` | builds the real-number model in Verilator |
 | `make test` | unit tests (pytest) |
-| `make check` | the layout, unit tests, `signoff run signoff/integ1.toml` and `signoff run signoff/redsig.toml`, then the pending list and a closing count |
-| `make tone` | the 8192-clock tone record at tt and the ideal loop on the same record (outside CI, hours of one core) |
+| `make check` | the unit tests, `signoff run signoff/integ1.toml` and `signoff run signoff/redsig.toml`, then the pending list and a closing count |
+| `make duty` | the model at 48 % and 52 % clock duty cycle at every corner (outside CI) |
+| `make levels` | the model's SNDR against input level at tt (outside CI) |
+| `make plots` | the level sweep and the model at every corner, then the datasheet's plots and corner table (outside CI) |
+| `make density` | bit density against DC input at tt, transistors and model (outside CI) |
+| `make tone` | the 8192-clock tone record at tt, the ideal loop and the model on the same record (outside CI, hours of one core) |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (outside CI) |
 
-The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT`, Python 3 with numpy, scipy and pytest, Tcl, and `signoff`, the
-sign-off tool installed on the design machines. `signoff` is not part of this
+The project needs ngspice, Magic, netgen, KLayout, Verilator, Icarus
+Verilog, OpenROAD-flow-scripts, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy, pytest and matplotlib, Tcl, and `signoff`, the sign-off
+tool installed on the design machines. `signoff` is not part of this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every failing item is listed in signoff/pending. `.ci/run`
-installs the Python packages and calls `make check`.
+runs `.ci/install` and calls `make check`.
