@@ -410,12 +410,13 @@ through integ1's ports. The comparator makes no wrong decision in 28 at any
 corner. The crossings outside these corners are tabled in
 doc/design_notes.rst, and every row held there too.
 
-At ff_hot and Vin = +0.5 V one decision in 400 leaves the 1110 pattern
-(density 0.74752), while the model keeps it. That run's x1 and x2 rms are
-8 % and 13 % above the model's, the largest gaps in the table. Without the
-decimator in the deck the same run kept the pattern (density 0.75002) with
-gaps of 4 % and 9 %, so the slip is taken as a decision that the solver
-leaves marginal at this rational input.
+At ff_hot and Vin = +0.5 V the transistors read 299 ones in 400 decisions
+(density 0.74752) and the model 300. The 1 kOhm source makes +0.5 V act as
+about 0.498 V, for 299.6 ones expected, so either count is the input's own,
+and which one a run reads depends on where the extra 0 falls. The run with
+299 has x1 and x2 rms 8 % and 13 % above the model's, the largest gaps in
+the table. The same run without the decimator in the deck read 300, with
+gaps of 4 % and 9 %.
 
 The worst model SNDR is 79.49 dB at ss_cold and 85 C, where the noise takes
 0.94 dB off. The injected noise costs 0.1 to 1.0 dB over the corners.
@@ -513,7 +514,71 @@ The worst is 78.75 dB at ss_cold, 85 C and 48 %.
 Density against DC input
 ------------------------
 
-DENSITY_TABLE
+From ``make density`` (the agreement bench at tt and 27 C, integ1 extracted,
+the decimator in the deck, the model with no injected noise). Density is the
+share of ones over cycles 100 to 500.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vin, V
+     - ideal
+     - transistors
+     - model
+     - x1 rms, transistors / model, mV
+     - x2 rms, transistors / model, mV
+   * - -0.9
+     - 0.05
+     - 0.05000
+     - 0.05
+     - 104.7 / 104.8
+     - 561 / 559
+   * - -0.6
+     - 0.2
+     - 0.20252
+     - 0.2
+     - 94.4 / 92.5
+     - 233 / 237
+   * - -0.3
+     - 0.35
+     - 0.35253
+     - 0.35
+     - 89.6 / 86.2
+     - 118 / 109
+   * - 0
+     - 0.5
+     - 0.50003
+     - 0.5
+     - 105.2 / 54.5
+     - 42.7 / 12.3
+   * - +0.3
+     - 0.65
+     - 0.65003
+     - 0.65
+     - 89.9 / 86.0
+     - 115 / 114
+   * - +0.6
+     - 0.8
+     - 0.79752
+     - 0.8
+     - 93.4 / 93.2
+     - 240 / 234
+   * - +0.9
+     - 0.95
+     - 0.95000
+     - 0.95
+     - 105.9 / 104.3
+     - 564 / 556
+
+Over 400 decisions the density moves in steps of 0.0025. The 1 kOhm source
+lowers the input's gain by about 0.4 % against the DAC path, so each input
+acts slightly smaller than its value (+0.5 V as 0.498 V, with 299.6 ones
+expected in 400), and a run reads one count either side depending on where
+the rare extra decision falls. At 0 V the model settles in the 1010 pattern,
+while the transistors' x1 and x2 rms are two and three times the model's,
+which points to another idle pattern. The transistor bit stream of that run
+was not saved, so the pattern itself is not shown. The agreement rows are
+held at +-0.5 V only, where the gaps are those of the results table.
 
 Model against the transistor tone record
 ----------------------------------------

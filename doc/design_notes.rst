@@ -406,15 +406,29 @@ The plan's 3.5 minutes a run is missed by a factor of about 3. Attempts:
 
 The CI time stays listed in signoff/pending with this figure.
 
-Density slip at ff_hot
+Density step at ff_hot
 ----------------------
 
 With the decimator in the deck, the ff_hot run at Vin = +0.5 V read a density
-of 0.747521, one decision in 400 off the 1110 pattern. The agreement bench's
-transistor run at the same corner and input, made before the decimator was
-added (``signoff sim`` of the agree bench), read 0.75002 with x1 and x2 rms
-4.2 % and 9.4 % from the model. On the first 130 cycles at tt the transient
-takes the same number of steps with and without the decimator to within
-0.1 % (with ``xtrtol``), so the slip is taken as a decision that the solver
-leaves marginal at this rational input. With it, x1 and x2 rms rose to
-129.5 mV and 240.8 mV, 8 % and 13 % above the model's. Every row held.
+of 0.747521, 299 ones in 400 decisions. The agreement bench's transistor run
+at the same corner and input, made before the decimator was added
+(``signoff sim`` of the agree bench), read 300, with x1 and x2 rms 4.2 % and
+9.4 % from the model. The 1 kOhm source lowers the input's gain by about
+0.4 % against the DAC path (the model's input and DAC gains at tt are
+-194,222 and 195,005 per second), so +0.5 V acts as about 0.498 V and 299.6
+ones are expected in 400. Either count is then the input's own, and the
+density sweep at tt (``make density``) shows the same single steps of
+0.0025 at -0.6, -0.3 and +0.6 V. In the run with 299, x1 and x2 rms rose to
+129.5 mV and 240.8 mV, 8 % and 13 % above the model's. Every row held. The
+first 130 cycles at tt take the same number of transient steps with and
+without the decimator to within 0.1 % (with ``xtrtol``).
+
+Idle pattern at zero input
+--------------------------
+
+In the density sweep at tt, Vin = 0 gave transistor x1 and x2 rms of
+105.2 mV and 42.7 mV against the model's 54.5 mV and 12.3 mV in the 1010
+pattern, gaps of 48 % and 71 %, while every other input stayed within 8 %.
+The transistor bit stream was not saved, so the pattern behind it is not
+shown. The agreement rows are held at +-0.5 V, where this does not arise,
+and the zero-input gap stays recorded here and in the datasheet.
