@@ -2,11 +2,12 @@ set bench agree
 source [file join [pwd] bench model_common.tcl]
 
 set vin [need_env SIGNOFF_VIN]
-set cells {bias integ1 ota2 summer dac comparator}
+set cells [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [read_text [need_env SIGNOFF_NETLIST]]]
+set cells [lmap {line name} $cells {set name}]
 
-# The modulator deck as signoff would run it: listed cells come from the
-# netlist, so their own files are left out, and a project file that includes
-# one of them is written in place.
+# The modulator deck as signoff would run it: cells defined in the netlist are
+# taken from there, so their own files are left out, and a project file that
+# includes one of them is written in place.
 proc expand {path} {
   set kept {}
   foreach line [split [read_text $path] \n] {

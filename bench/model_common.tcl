@@ -66,7 +66,7 @@ proc block_simulation {} {
   run_ngspice blocks.spice blocks.log
 }
 
-# model parameters, then one model run; returns the model's output file
+# model parameters, then one model run; returns the parameters as printed
 proc run_model {name arguments {noise ""}} {
   if {![file executable $::model_binary]} {
     fail "no model at $::model_binary, run make model"

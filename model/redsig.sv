@@ -141,25 +141,18 @@ endmodule
 
 module redsig_model;
 
-  // parameters, overwritten by the file given with +params=
-  real period      = 976.5625e-9;
+  // parameters from the file given with +params=; the loop's own must be
+  // there, and a zero lag, leak or pole leaves that pole out
+  real period, gain_in, gain_dac, gain2, weight1, weight2, weight_dac, dac_high, dac_low;
+  int  cycles;
   int  steps       = 50;
   int  high_steps  = 25;
-  int  cycles      = 1024;
-  real gain_in     = -0.7414e6;
-  real gain_dac    = 0.7414e6;
   real offset      = 0.0;
   real leak1       = 0.0;
   real lag1        = 0.0;
-  real gain2       = -0.4188e6;
   real leak2       = 0.0;
   real lag2        = 0.0;
-  real weight1     = 1.0;
-  real weight2     = 1.0;
-  real weight_dac  = 1.0;
   real summer_pole = 0.0;
-  real dac_high    = 1.0;
-  real dac_low     = -1.0;
   real vin_dc      = 0.0;
   real amplitude   = 0.0;
   real frequency   = 0.0;
@@ -185,6 +178,10 @@ module redsig_model;
   dac feedback (.fall, .bit_in(bit_out), .high(dac_high), .low(dac_low), .vdac);
 
   // parameter file
+  localparam string REQUIRED [10] = '{"period", "cycles", "gain_in", "gain_dac", "gain2",
+                                        "weight1", "weight2", "weight_dac", "dac_high", "dac_low"};
+  bit given [string];
+
   task automatic read_parameters(input string path);
     int file, count;
     string line, name;
@@ -195,6 +192,7 @@ module redsig_model;
       if (line.len() < 2 || line[0] == "#") continue;
       count = $sscanf(line, "%s %f", name, value);
       if (count != 2) $fatal(1, "redsig_model: unreadable line in %s: %s", path, line);
+      given[name] = 1'b1;
       case (name)
         "period":      period      = value;
         "steps":       steps       = int'(value);
@@ -222,6 +220,9 @@ module redsig_model;
       endcase
     end
     $fclose(file);
+    foreach (REQUIRED[index])
+      if (!given.exists(REQUIRED[index]))
+        $fatal(1, "redsig_model: %s gives no %s", path, REQUIRED[index]);
   endtask
 
   // input-referred noise, one value a clock period

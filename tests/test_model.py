@@ -87,6 +87,7 @@ def test_short_noise_record_missing_or_garbled_parameters_fail(tmp_path):
     assert run(tmp_path, NOMINAL + "gain_2 1.0\n")[0] != 0
     assert run(tmp_path, NOMINAL + "gain2 one\n")[0] != 0
     assert run(tmp_path, with_values(NOMINAL, high_steps=50))[0] != 0
+    assert run(tmp_path, "".join(line + "\n" for line in NOMINAL.splitlines() if not line.startswith("gain2")))[0] != 0
     result = subprocess.run([str(MODEL), f"+params={tmp_path / 'none.params'}", f"+out={tmp_path / 'x.txt'}"],
                             capture_output=True)
     assert result.returncode != 0
