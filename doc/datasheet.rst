@@ -40,7 +40,9 @@ Ports
        just after the falling clock edge
    * - rst_n
      - input
-     - decimator reset, asynchronous, active low
+     - decimator reset, active low, asserted at any time and released in
+       step with clk, because the decimator has no reset synchroniser and
+       the flow times the release as an input clocked by clk
    * - data[15:0]
      - output
      - decimator word, two's complement, (Vin/Vref) 32768 at full settling
