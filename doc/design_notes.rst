@@ -377,7 +377,10 @@ the worst corner, SNDR against level and the corner loop table", 8 cores and
 nothing else running) took 42 min 48 s of wall time and passed. The
 whole-modulator configuration took 40 min (spec checks 2413 s, faults
 119 s). The unit tests (4 min 18 s) and the drawn core's sign-off (4 min
-25 s) now run beside it.
+25 s) now run beside it. A second run on the commit "Reset release in the
+datasheet's ports, and the unlisted XSPICE trtol trap on the pending list",
+in the same way, passed with the same figures in 46 min 53 s (spec checks
+2624 s, faults 157 s).
 
 The time is set by the 21 whole-modulator transients (6 for density, start-up,
 power and the word, 6 mismatch samples, 6 in the agreement bench and 3 short

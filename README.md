@@ -107,8 +107,9 @@ builds, SNDR against level and duty cycle, and the limits of what was
 simulated. The crossings outside the locked corners, the tone records and the
 run times are in doc/design_notes.rst.
 
-The whole of `make check` took 42 min 48 s of wall time on the machine's 8
-cores, over the 30 minutes that CI aims at. signoff/pending lists it with the
+The whole of `make check` took 42 min 48 s and, on this revision's code,
+46 min 53 s of wall time on the machine's 8 cores, over the 30 minutes that
+CI aims at. signoff/pending lists it with the
 tone record, and `make check` prints that list.
 
 ## Building and checking
