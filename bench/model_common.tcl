@@ -8,6 +8,12 @@ proc fail {message} {
   exit 1
 }
 
+# a run's setting from signoff's --at, which passes sweep values as reals
+proc setting {name default} {
+  set key SIGNOFF_[string toupper $name]
+  expr {[info exists ::env($key)] && $::env($key) ne "" ? $::env($key) : $default}
+}
+
 proc need_env {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     fail "$name is not set"
@@ -42,7 +48,8 @@ proc run_ngspice {deck log} {
     fail "ngspice failed on $deck, see $log"
   }
   set text [read_text $log]
-  foreach pattern {{^\s*error\M} {simulation\(s\) aborted} {doAnalyses:} {timestep too small}} {
+  foreach pattern {{^\s*error\M} {simulation\(s\) aborted} {doAnalyses:} {timestep too small}
+      {unable to open input file} {message: .*(failed to|cannot open|mismatched)}} {
     if {[regexp -nocase -line "$pattern.*$" $text line]} {
       fail "ngspice on $deck: $line"
     }
@@ -61,8 +68,43 @@ proc figures_of {text} {
   return $found
 }
 
+# subcircuits that signoff's netlist defines, in lower case
+proc netlist_cells {} {
+  set found {}
+  foreach {line name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [read_text [need_env SIGNOFF_NETLIST]]] {
+    lappend found [string tolower $name]
+  }
+  return $found
+}
+
+# A deck as signoff would run it: a cell that the netlist defines is taken from
+# there, so its own file under spice/ is left out, and a project file that
+# includes others is written in place.
+proc expand {path cells} {
+  set kept {}
+  foreach line [split [read_text $path] \n] {
+    if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> target]} {
+      set target [string map [list {$ROOT} $::root {$PDK_ROOT} $::env(PDK_ROOT)] $target]
+      if {[string tolower [file rootname [file tail $target]]] in $cells
+          && [file tail [file dirname $target]] eq "spice"} {
+        continue
+      }
+      if {[string match "$::root/*" $target] && [regexp -line {^\s*\.include} [read_text $target]]} {
+        lappend kept {*}[expand $target $cells]
+        continue
+      }
+      set line ".include $target"
+    } elseif {[regexp -nocase {^\s*\.end\s*$} $line]} {
+      continue
+    }
+    lappend kept $line
+  }
+  return $kept
+}
+
 proc block_simulation {} {
-  write_deck blocks.spice "model blocks" [read_text [file join $::root bench model_blocks.spice]]
+  set body [expand [file join $::root bench model_blocks.spice] [netlist_cells]]
+  write_deck blocks.spice "model blocks" [join $body \n]
   run_ngspice blocks.spice blocks.log
 }
 
@@ -83,4 +125,33 @@ proc run_model {name arguments {noise ""}} {
     fail "model run $name failed, see $name.log"
   }
   return $parameters
+}
+
+# SNDR and harmonics of bit records, the lowest of them when there are several;
+# the bits are the given column of each file
+proc spectrum {files column record tone_bin lowest_bin band_bin half_width} {
+  if {[catch {exec $::python [file join $::root bench spectrum.py] {*}$files --column $column \
+      --record $record --tone-bin $tone_bin --lowest-bin $lowest_bin --band-bin $band_bin \
+      --signal-half-width $half_width 2>@1} result]} {
+    fail "spectrum of $files: $result"
+  }
+  return [figures_of $result]
+}
+
+# One record moves by a few dB with the tone's starting phase, so the model
+# runs the same tone at evenly spaced phases from the given one. Returns the
+# record files and the parameters of the last run.
+proc model_phases {prefix stimulus phases {start 0.0} {noise {}}} {
+  set files {}
+  for {set index 0} {$index < $phases} {incr index} {
+    set phase [expr {$start + 2.0 * 3.14159265358979 * $index / $phases}]
+    set arguments [list {*}$stimulus --phase $phase]
+    if {$noise ne ""} {
+      set parameters [run_model $prefix$index [list {*}$arguments {*}$noise] noise.txt]
+    } else {
+      set parameters [run_model $prefix$index $arguments]
+    }
+    lappend files $prefix$index.txt
+  }
+  return [list $files $parameters]
 }

@@ -34,8 +34,8 @@ differential around a 0.9 V common mode.
 | sinc3 | rtl/sinc3.sv, flow/ | Hogenauer sinc3 decimator by 128, 22-bit registers, rounded and saturated 16-bit words |
 | model | model/redsig.sv | real-number model of the loop in Verilator, parameters from each corner's block simulations |
 
-The loop synthesis is in synth/loop.py, the benches in bench/ (the model,
-agreement and logic benches as Tcl scripts), the decimator's testbenches in
+The loop synthesis is in synth/loop.py, the benches in bench/ (the modulator,
+model and logic benches as Tcl scripts), the decimator's testbenches in
 tb/, its OpenROAD flow in flow/, the layout script in layout/, and the
 datasheet, design review and design notes in doc/.
 Every resistor and capacitor uses a width and unit size that the kit's Magic
