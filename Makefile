@@ -20,7 +20,7 @@ build/model/redsig_model: model/redsig.sv
 	verilator --binary --timing -O3 --top-module redsig_model -Mdir build/model/obj_dir -o redsig_model model/redsig.sv
 	cp build/model/obj_dir/redsig_model $@
 
-modulator: layout cosim
+modulator: layout model cosim
 	signoff sim $(CONFIG) modulator --corner tt --samples 0 --at vin=0.5,-0.5 --out $(SIM_OUT)/modulator
 
 # magic reads the script from the root and works inside build/layout; stdin
@@ -58,13 +58,13 @@ check: layout model cosim
 	cat signoff/pending
 	tclsh tests/tally.tcl build/pytest.xml build/pytest.rc build/signoff_core.rc build/signoff.rc
 
-# outside CI: about four hours of one core at reltol 1e-5; the model runs the
-# same tone and record with and without its injected noise
-TONE_RECORD := --at record=8192 --at settle=200 --at tone_bin=9 --at lowest_bin=2 --at band_bin=32 --at half_width=2
+# outside CI: the 8192-clock tone record of the transistors at one corner, an
+# hour or more of one core, beside the model at 16 phases of the same record
+CORNER ?= tt
+TONE_AT ?=
 tone: layout model
-	signoff sim bench/tone.toml tone --corner tt --samples 0 --out $(SIM_OUT)/tone
+	signoff sim bench/tone.toml tone --corner $(CORNER) --samples 0 $(TONE_AT) --out $(SIM_OUT)/tone_$(CORNER)
 	$(PYTHON) bench/ideal_tone.py
-	signoff sim $(CONFIG) model --corner tt --samples 0 --at temp=27 $(TONE_RECORD) --out $(SIM_OUT)/tone_model
 
 # outside CI: the model at both ends of the allowed clock duty cycle
 duty: layout model
@@ -82,14 +82,14 @@ plots: levels
 	$(PYTHON) doc/plots.py --levels $(SIM_OUT)/levels --corners $(SIM_OUT)/corners --out doc
 
 # outside CI: bit density against dc input at typical, transistors and model
-# side by side through the agree bench
+# side by side through the modulator bench
 DC_INPUTS := -0.9,-0.6,-0.3,0,0.3,0.6,0.9
 density: layout model cosim
-	-signoff sim $(CONFIG) agree --corner tt --samples 0 --at vin=$(DC_INPUTS) --out $(SIM_OUT)/density
+	-signoff sim $(CONFIG) modulator --corner tt --samples 0 --at vin=$(DC_INPUTS) --out $(SIM_OUT)/density
 
 # outside CI: each block's shortest bench at the crossings of the ranges
 crossings: layout cosim
-	signoff sim bench/crossings.toml comparator ota1_ac ota2_ac startup_rail modulator --corner $(CROSSINGS) --samples 0 --out $(SIM_OUT)/crossings
+	signoff sim bench/crossings.toml comparator ota1_ac ota2_ac startup_rail modulator_deck --corner $(CROSSINGS) --samples 0 --out $(SIM_OUT)/crossings
 
 clean:
 	rm -rf build

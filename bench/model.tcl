@@ -1,12 +1,7 @@
 set bench model
 source [file join [pwd] bench model_common.tcl]
 
-# the architecture's test tone, unless a sweep asks for another; signoff
-# passes sweep values as reals
-proc setting {name default} {
-  set key SIGNOFF_[string toupper $name]
-  expr {[info exists ::env($key)] && $::env($key) ne "" ? $::env($key) : $default}
-}
+# the architecture's test tone, unless a sweep asks for another
 set record [expr {int([setting record 131072])}]
 set settle [expr {int([setting settle 512])}]
 set tone_bin [expr {int([setting tone_bin 129])}]
@@ -16,6 +11,7 @@ set half_width [expr {int([setting half_width 3])}]
 set amplitude [setting amplitude 0.5]
 set high_steps [expr {int([setting high_steps 25])}]
 set seed [expr {int([setting seed 1])}]
+set phases [expr {int([setting phases 4])}]
 set cycles [expr {$record + $settle}]
 set frequency [expr {$tone_bin * $clock / $record}]
 
@@ -24,21 +20,17 @@ block_simulation
 
 set stimulus [list --cycles $cycles --amplitude $amplitude --frequency $frequency --high-steps $high_steps]
 
-proc spectrum {name prefix} {
-  if {[catch {exec $::python [file join $::root bench spectrum.py] $name.txt --record $::record \
-      --tone-bin $::tone_bin --lowest-bin $::lowest_bin --band-bin $::band_bin \
-      --signal-half-width $::half_width --column 2 2>@1} result]} {
-    fail "spectrum of $name: $result"
-  }
-  dict for {figure value} [figures_of $result] {
-    puts "$prefix$figure = $value"
-  }
+# the lowest of several tone phases is the figure, with the first
+# integrator's noise, an estimate from .noise, injected at the input
+set noise [list --density noise_density.txt --noise-out noise.txt --seed $seed]
+lassign [model_phases tone $stimulus $phases 0.0 $noise] tones parameters
+puts $parameters
+dict for {figure value} [spectrum $tones 2 $record $tone_bin $lowest_bin $band_bin $half_width] {
+  puts "$figure = $value"
 }
 
-# with the first integrator's noise, an estimate from .noise, injected at the input
-puts [run_model tone [list {*}$stimulus --density noise_density.txt --noise-out noise.txt --seed $seed] noise.txt]
-spectrum tone ""
-
-# the same record with no injected noise
-run_model quiet $stimulus
-spectrum quiet quiet_
+# the same records with no injected noise
+lassign [model_phases quiet $stimulus $phases] quiet
+dict for {figure value} [spectrum $quiet 2 $record $tone_bin $lowest_bin $band_bin $half_width] {
+  puts "quiet_$figure = $value"
+}

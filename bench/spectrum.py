@@ -54,9 +54,23 @@ def figures(bits, tone_bin, lowest_bin, band_bin, signal_half_width=SIGNAL_HALF_
     return result
 
 
+def phase_summary(results):
+    """The lowest record's figures, with the highest SNDR and the power mean over records of other tone phases."""
+    if not results:
+        raise ValueError("no records to summarise")
+    sndr = np.array([result["sndr_db"] for result in results], dtype=float)
+    if not np.all(np.isfinite(sndr)):
+        raise ValueError("a record's SNDR is not a number")
+    summary = dict(results[int(np.argmin(sndr))])
+    summary["sndr_highest_db"] = float(sndr.max())
+    summary["sndr_power_mean_db"] = float(-10.0 * math.log10(np.mean(10.0 ** (-sndr / 10.0))))
+    summary["phases"] = len(results)
+    return summary
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="SNDR and harmonics of a bit record")
-    parser.add_argument("path")
+    parser = argparse.ArgumentParser(description="SNDR and harmonics of a bit record, or the lowest of several")
+    parser.add_argument("paths", nargs="+", metavar="path")
     parser.add_argument("--record", type=int, default=8192)
     parser.add_argument("--tone-bin", type=int, default=9)
     parser.add_argument("--lowest-bin", type=int, default=2)
@@ -65,13 +79,14 @@ def main(arguments=None):
     parser.add_argument("--column", type=int, default=-1, help="column of the bits, counted from 0")
     options = parser.parse_args(arguments)
     try:
-        bits = read_bits(options.path, options.record, options.column)
-        found = figures(bits, options.tone_bin, options.lowest_bin, options.band_bin, options.signal_half_width)
+        found = [figures(read_bits(path, options.record, options.column), options.tone_bin, options.lowest_bin,
+                         options.band_bin, options.signal_half_width) for path in options.paths]
+        found = found[0] if len(found) == 1 else phase_summary(found)
     except ValueError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 

@@ -9,8 +9,8 @@
 .param tone_bin=9
 .param amplitude=0.5
 .param phase=0
-.param reltol=1e-5
-.param maxstep=5n
+.param reltol=1e-4
+.param maxstep=20n
 
 .include $ROOT/bench/modulator_rig.spice
 

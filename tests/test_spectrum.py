@@ -99,3 +99,48 @@ def test_signal_bins_widen_with_the_half_width():
     wide = spectrum.figures(record, 9, 2, 32, signal_half_width=3)["sndr_db"]
     assert narrow == pytest.approx(-10 * math.log10(1e-6 * (5 / 6 + 1)), abs=0.05)
     assert wide == pytest.approx(-10 * math.log10(1e-6 * (1 / 6 + 1)), abs=0.05)
+
+
+def first_order_bits(signal):
+    state, bits = 0.0, np.empty(signal.size)
+    for index, value in enumerate(signal):
+        bits[index] = 1.0 if state >= 0.0 else -1.0
+        state += value - bits[index]
+    return bits
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_phase_summary_takes_the_lowest_record_in_either_order(order):
+    results = [{"sndr_db": 77.0, "hd3_dbc": -81.0}, {"sndr_db": 83.0, "hd3_dbc": -95.0}]
+    summary = spectrum.phase_summary([results[index] for index in order])
+    assert summary["sndr_db"] == 77.0
+    assert summary["hd3_dbc"] == -81.0
+    assert summary["sndr_highest_db"] == 83.0
+    # noise powers of 2.0e-8 and 5.0e-9 of the tone average to 1.25e-8
+    assert summary["sndr_power_mean_db"] == pytest.approx(-10 * math.log10((10**-7.7 + 10**-8.3) / 2), abs=1e-9)
+    assert summary["sndr_power_mean_db"] == pytest.approx(79.03, abs=0.01)
+    assert summary["phases"] == 2
+
+
+def test_phase_summary_of_nothing_or_a_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        spectrum.phase_summary([])
+    with pytest.raises(ValueError):
+        spectrum.phase_summary([{"sndr_db": 80.0}, {"sndr_db": float("nan")}])
+
+
+def test_several_records_print_the_lowest_and_the_spread(tmp_path, capsys):
+    paths = []
+    for index, interferer in enumerate((1e-4, 3e-3)):
+        bits = first_order_bits(tone(0.5, 9) + tone(interferer, 20, 0.4))
+        path = tmp_path / f"bits{index}.txt"
+        np.savetxt(path, np.column_stack([np.arange(SIZE), bits]))
+        paths.append(path)
+    single = [spectrum.figures(spectrum.read_bits(path, SIZE), 9, 2, 32)["sndr_db"] for path in paths]
+    assert spectrum.main([str(path) for path in paths]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert single[0] > single[1] + 10.0
+    assert float(printed["sndr_db"]) == pytest.approx(min(single), abs=1e-3)
+    assert float(printed["sndr_highest_db"]) == pytest.approx(max(single), abs=1e-3)
+    assert printed["phases"] == "2"
+    assert spectrum.main([str(paths[0]), str(tmp_path / "missing.txt")]) == 1
