@@ -53,6 +53,30 @@ vwdn wdacn 0 dc 0.9 ac 0
 xwsum wx1p wx1n wx2p wx2n wdacp wdacn wsump wsumn vss summer
 xwcomp wsump wsumn clk wbit wbitb vdd vss comparator
 
+* First integrator again, with its summing node held by the bench, for the
+* virtual ground's share of x1 and of the summing node. OTA1's finite
+* transconductance turns the current that r1s carries from the summing node into
+* an input error, which the loop feeds back unshaped. The copy has its own bias
+* and dac levels so that the loop's copy keeps its own.
+iport vdd pibias 5u
+xpbias pibias vrefp vrefn pvcm pib1 pib2 vdd vss bias
+vpsp pinp_source 0 dc 1.4 ac 0
+vpsn pinn_source 0 dc 0.4 ac 0
+rpsp pinp_source pinp 1k
+rpsn pinn_source pinn 1k
+vpdp pdacp 0 dc 1.4
+vpdn pdacn 0 dc 0.4
+xp1 pinp pinn pdacp pdacn pg1p pg1n pg1p pg1n px1p px1n pcm1 pcm1 pvcm pib1 vdd vss integ1
+xp2 px1p px1n pg2p pg2n pg2p pg2n px2p px2n pcm2 pcm2 pvcm pib2 vdd vss integ2
+rpf1p pg1p px1p 2.5meg noisy=0
+rpf1n pg1n px1n 2.5meg noisy=0
+rpf2p pg2p px2p 4meg noisy=0
+rpf2n pg2n px2n 4meg noisy=0
+xpsum px1p px1n px2p px2n pdacp pdacn psump psumn vss summer
+vpsump psump 0 dc 0.9 ac 0
+vpsumn psumn 0 dc 0.9 ac 0
+.nodeset v(px1p)=0.9 v(px1n)=0.9 v(px2p)=0.9 v(px2n)=0.9
+
 .control
 save all
 
@@ -87,6 +111,10 @@ let vg2_high = v(vg2p) - v(vg2n)
 let dac_high = v(dacp) - v(dacn)
 let vin_high = v(vinp_source) - v(vinn_source)
 print vin_high x1_high x2_high x1_cm_high x2_cm_high vg1_high vg2_high dac_high
+let x1_held = v(px1p) - v(px1n)
+let x1_cm_held = (v(px1p) + v(px1n))/2 - v(pvcm)
+let vg1_held = v(pg1p) - v(pg1n)
+print x1_held x1_cm_held vg1_held
 alter vbit dc = 0
 alter vbitb dc = {vdd}
 alter vsp dc = 0.4
@@ -106,13 +134,12 @@ alter vbitb dc = 0
 alter vsp dc = 1.4
 alter vsn dc = 0.4
 
-* amplifier gains at 10 hz, integrators at 25 khz and 250 khz, from the input
+* second amplifier gain at 10 hz, integrators at 25 khz and 250 khz, from the input
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = 0.5
 ac lin 1 10 10
-let ota1_gain = abs((v(x1p) - v(x1n))/(v(vg1p) - v(vg1n)))
 let ota2_gain = abs((v(x2p) - v(x2n))/(v(vg2p) - v(vg2n)))
-print ota1_gain ota2_gain
+print ota2_gain
 ac lin 1 25k 25k
 let x1v_a = v(x1p) - v(x1n)
 let ddv_a = v(dacp) - v(dacn)
@@ -139,6 +166,27 @@ let ddd_b = v(dacp) - v(dacn)
 print x1d_b ddd_b
 alter @vrp[acmag] = 0
 alter @vrn[acmag] = 0
+
+* virtual ground against x1 with the summing node held, then against the summing node
+alter @vpsp[acmag] = 0.5
+alter @vpsn[acmag] = 0.5
+alter @vpsn[acphase] = 180
+ac lin 1 10 10
+let vg1_x1 = real(v(pg1p) - v(pg1n))
+let x1_x1 = real(v(px1p) - v(px1n))
+print vg1_x1 x1_x1
+alter @vpsp[acmag] = 0
+alter @vpsn[acmag] = 0
+alter @vpsump[acmag] = 0.5
+alter @vpsumn[acmag] = 0.5
+alter @vpsumn[acphase] = 180
+ac lin 1 10 10
+let vg1_sum = real(v(pg1p) - v(pg1n))
+let x1_sum = real(v(px1p) - v(px1n))
+let sum_sum = real(v(psump) - v(psumn))
+print vg1_sum x1_sum sum_sum
+alter @vpsump[acmag] = 0
+alter @vpsumn[acmag] = 0
 
 * summer weights at 1 khz and its pole at 20 mhz
 alter @vwx1p[acmag] = 0.5

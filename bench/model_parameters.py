@@ -12,11 +12,12 @@ FIT_FREQUENCIES = (25e3, 250e3)
 SUMMER_FREQUENCY = 20e6
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s*,\s*([-+0-9.eE]+))?\s*$")
 NEEDED = (
-    "x1v_0", "ddv_0", "x1d_0", "ddd_0", "ota1_gain", "ota2_gain",
+    "x1v_0", "ddv_0", "x1d_0", "ddd_0", "ota2_gain",
     "vin_high", "x1_high", "x2_high", "x1_cm_high", "x2_cm_high", "vg1_high", "vg2_high", "dac_high",
     "vin_low", "x1_low", "x2_low", "x1_cm_low", "x2_cm_low", "vg1_low", "vg2_low", "dac_low",
     "x1v_a", "ddv_a", "h2_a", "x1v_b", "ddv_b", "h2_b", "x1d_a", "ddd_a", "x1d_b", "ddd_b",
     "weight1", "weight2", "weight_dac", "summer_20meg",
+    "x1_held", "x1_cm_held", "vg1_held", "vg1_x1", "x1_x1", "vg1_sum", "x1_sum", "sum_sum",
 )
 OFF_POINT_DIFFERENTIAL = 0.5
 OFF_POINT_COMMON = 0.1
@@ -73,6 +74,9 @@ def parameters(figures):
                 or abs(figures[f"x1_cm_{state}"]) >= OFF_POINT_COMMON or abs(figures[f"x2_cm_{state}"]) >= OFF_POINT_COMMON \
                 or abs(figures[f"vg1_{state}"]) >= OFF_POINT_INPUT or abs(figures[f"vg2_{state}"]) >= OFF_POINT_INPUT:
             raise ValueError(f"integrator outputs off their operating point with the dac {state}")
+    if abs(figures["x1_held"]) >= OFF_POINT_DIFFERENTIAL or abs(figures["x1_cm_held"]) >= OFF_POINT_COMMON \
+            or abs(figures["vg1_held"]) >= OFF_POINT_INPUT:
+        raise ValueError("first integrator off its operating point with the summing node held")
 
     input_a, dac_a = split_paths(figures, "a")
     input_b, dac_b = split_paths(figures, "b")
@@ -90,11 +94,19 @@ def parameters(figures):
     offset = np.mean([(figures[f"x1_{state}"] - dac_0 * figures[f"dac_{state}"]) / input_0 - figures[f"vin_{state}"]
                       for state in ("high", "low")])
 
+    # virtual ground against x1 and the summing node, vg1 = -(share_x1 x1 + share_sum sum)
+    if figures["x1_x1"] == 0.0 or figures["sum_sum"] == 0.0:
+        raise ValueError("the held first integrator did not respond")
+    share_x1 = -figures["vg1_x1"] / figures["x1_x1"]
+    share_sum = -(figures["vg1_sum"] + share_x1 * figures["x1_sum"]) / figures["sum_sum"]
+    through_ground = abs(gain_in) + abs(gain_dac)
+
     return {
         "gain_in": gain_in,
         "gain_dac": gain_dac,
         "offset": float(offset),
-        "leak1": (abs(gain_in) + abs(gain_dac)) / figures["ota1_gain"],
+        "leak1": through_ground * share_x1,
+        "sum_leak1": through_ground * share_sum,
         "lag1": 2.0 / (1.0 / lag_in + 1.0 / lag_dac),
         "gain2": gain2,
         "leak2": abs(gain2) / figures["ota2_gain"],
@@ -172,7 +184,7 @@ def main(arguments=None):
     with open(options.params, "w") as handle:
         for name, value in found.items():
             handle.write(f"{name} {value:.9g}\n")
-    for name in ("gain_in", "gain_dac", "offset", "leak1", "lag1", "gain2", "leak2", "lag2",
+    for name in ("gain_in", "gain_dac", "offset", "leak1", "sum_leak1", "lag1", "gain2", "leak2", "lag2",
                  "weight1", "weight2", "weight_dac", "summer_pole", "dac_high", "dac_low"):
         print(f"{name} = {found[name]:.6g}")
     return 0

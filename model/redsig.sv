@@ -53,12 +53,17 @@ module integrator1 (
   input  real  lag,
   input  real  vin,
   input  real  vdac,
+  input  real  sum,
+  input  real  sum_leak,
   output real  x1,
   output real  x1_next
 );
 
+  // The summing node drives current into x1 through r1s, and OTA1's finite
+  // transconductance turns it into a virtual-ground error that the input and
+  // dac resistors integrate, so the summing node reaches the input.
   real rate;
-  assign rate = gain_in * (vin + offset) + gain_dac * vdac;
+  assign rate = gain_in * (vin + offset) + gain_dac * vdac - sum_leak * sum;
 
   pole_pair core (.tick, .step, .leak, .lag, .rate, .x(x1), .x_next(x1_next));
 
@@ -149,6 +154,7 @@ module redsig_model;
   int  high_steps  = 25;
   real offset      = 0.0;
   real leak1       = 0.0;
+  real sum_leak1   = 0.0;
   real lag1        = 0.0;
   real leak2       = 0.0;
   real lag2        = 0.0;
@@ -157,6 +163,9 @@ module redsig_model;
   real amplitude   = 0.0;
   real frequency   = 0.0;
   real phase       = 0.0;
+  real x1_start    = 0.0;
+  real x2_start    = 0.0;
+  logic decision_start = 1'b0;
 
   localparam real PI = 3.14159265358979323846;
 
@@ -169,7 +178,7 @@ module redsig_model;
   assign x2_mean = 0.5 * (x2 + x2_next);
 
   integrator1 first (.tick, .step, .gain_in, .gain_dac, .offset, .leak(leak1), .lag(lag1),
-                     .vin(vin), .vdac, .x1, .x1_next);
+                     .vin(vin), .vdac, .sum, .sum_leak(sum_leak1), .x1, .x1_next);
   integrator2 second (.tick, .step, .gain(gain2), .leak(leak2), .lag(lag2), .x1_mean,
                       .x2, .x2_next);
   summer summing (.tick, .step, .weight1, .weight2, .weight_dac, .pole(summer_pole),
@@ -202,6 +211,7 @@ module redsig_model;
         "gain_dac":    gain_dac    = value;
         "offset":      offset      = value;
         "leak1":       leak1       = value;
+        "sum_leak1":   sum_leak1   = value;
         "lag1":        lag1        = value;
         "gain2":       gain2       = value;
         "leak2":       leak2       = value;
@@ -216,6 +226,12 @@ module redsig_model;
         "amplitude":   amplitude   = value;
         "frequency":   frequency   = value;
         "phase":       phase       = value;
+        "x1_start":    x1_start    = value;
+        "x2_start":    x2_start    = value;
+        "decision_start": begin
+          if (value != 0.0 && value != 1.0) $fatal(1, "redsig_model: decision_start must be 0 or 1");
+          decision_start = value != 0.0;
+        end
         default: $fatal(1, "redsig_model: unknown parameter %s", name);
       endcase
     end
@@ -242,6 +258,7 @@ module redsig_model;
     string parameters, output_path, noise_path;
     int out;
     real x1_square, x2_square, time_now;
+    bit running;
 
     if (!$value$plusargs("params=%s", parameters)) $fatal(1, "redsig_model: no +params=");
     if (!$value$plusargs("out=%s", output_path)) $fatal(1, "redsig_model: no +out=");
@@ -259,9 +276,21 @@ module redsig_model;
     out = $fopen(output_path, "w");
     if (out == 0) $fatal(1, "redsig_model: cannot write %s", output_path);
 
-    // the dac starts from the decision 0
+    // Start state, written over the blocks' own initial values once they are in.
+    // A given start is a snapshot of a running loop: the summer settled, and each
+    // integrator riding the ramp that the held decision drives. Without one the
+    // loop starts at rest.
+    #1;
+    running = given.exists("x1_start") || given.exists("x2_start") || given.exists("decision_start");
+    quantizer.bit_out = decision_start;
+    if (running)
+      summing.sum = weight1 * x1_start + weight2 * x2_start + weight_dac * (decision_start ? dac_high : dac_low);
     fall = 1'b1;
     #1 fall = 1'b0;
+    first.core.x  = x1_start;
+    first.core.y  = x1_start + (running && lag1 > 0.0 ? first.rate / lag1 : 0.0);
+    second.core.x = x2_start;
+    second.core.y = x2_start + (running && lag2 > 0.0 ? gain2 * x1_start / lag2 : 0.0);
 
     for (int cycle = 0; cycle < cycles; cycle++) begin
       if (noise_record.size() > 0) noise = noise_record[cycle];

@@ -37,12 +37,12 @@ def test_fit_rejects_falling_frequencies_and_no_lag():
         mp.integrator_fit(integrator(25e3, lag=-3e7), integrator(250e3, lag=-3e7), 25e3, 250e3)
 
 
-def block_figures(offset=2e-4, dac_gain=2.01e5, x1_high=0.01, x1_low=-0.01):
+def block_figures(offset=2e-4, dac_gain=2.01e5, x1_high=0.01, x1_low=-0.01, share_x1=5e-4, share_sum=2e-4):
     """Figures as the block deck prints them, for a known circuit."""
     from_input = {end: integrator(frequency) for end, frequency in (("a", 25e3), ("b", 250e3))}
     from_dac = {end: integrator(frequency, gain=dac_gain) for end, frequency in (("a", 25e3), ("b", 250e3))}
     from_input["0"], from_dac["0"] = -40.0 + 0j, 40.2 + 0j
-    figures = {"ota1_gain": 2000.0, "ota2_gain": 3000.0, "weight1": -0.578, "weight2": 0.372,
+    figures = {"ota2_gain": 3000.0, "weight1": -0.578, "weight2": 0.372,
                "weight_dac": -0.0499, "summer_20meg": complex(0.5 * -0.578, 0.5 * 0.578)}
     for end in ("0", "a", "b"):
         moved = 0.05 * from_input[end]
@@ -59,6 +59,10 @@ def block_figures(offset=2e-4, dac_gain=2.01e5, x1_high=0.01, x1_low=-0.01):
         figures[f"x2_{state}"] = 8 * x1
         figures[f"x1_cm_{state}"] = figures[f"x2_cm_{state}"] = -0.003
         figures[f"vg1_{state}"] = figures[f"vg2_{state}"] = 5e-5
+    # held first integrator: x1 alone, then the summing node with x1 following it
+    figures.update(x1_held=0.02, x1_cm_held=-0.003, vg1_held=5e-5)
+    figures.update(x1_x1=-10.0, vg1_x1=-share_x1 * -10.0)
+    figures.update(sum_sum=1.0, x1_sum=-0.04, vg1_sum=-(share_x1 * -0.04 + share_sum * 1.0))
     return figures
 
 
@@ -70,9 +74,28 @@ def test_parameters_of_a_known_circuit():
     assert found["gain2"] == pytest.approx(-4.6e5, rel=1e-4)
     assert found["lag2"] == pytest.approx(4.5e7, rel=1e-3)
     assert found["offset"] == pytest.approx(2e-4, rel=1e-6)
-    assert found["leak1"] == pytest.approx((2e5 + 2.01e5) / 2000.0, rel=1e-4)
+    assert found["leak1"] == pytest.approx((2e5 + 2.01e5) * 5e-4, rel=1e-4)
+    assert found["sum_leak1"] == pytest.approx((2e5 + 2.01e5) * 2e-4, rel=1e-4)
     assert found["summer_pole"] == pytest.approx(2 * math.pi * 20e6, rel=1e-9)
     assert found["weight_dac"] == -0.0499
+
+
+@pytest.mark.parametrize("share_x1, share_sum", [(5e-4, 2e-4), (2e-4, 5e-4), (5e-4, -2e-4)])
+def test_virtual_ground_shares_keep_their_size_and_sign(share_x1, share_sum):
+    found = mp.parameters(block_figures(share_x1=share_x1, share_sum=share_sum))
+    assert found["leak1"] == pytest.approx((2e5 + 2.01e5) * share_x1, rel=1e-4)
+    assert found["sum_leak1"] == pytest.approx((2e5 + 2.01e5) * share_sum, rel=1e-4)
+
+
+def test_held_integrator_off_its_point_or_silent_gives_no_parameters():
+    figures = block_figures()
+    figures["vg1_held"] = 1.5e-3
+    with pytest.raises(ValueError):
+        mp.parameters(figures)
+    figures = block_figures()
+    figures["sum_sum"] = 0.0
+    with pytest.raises(ValueError):
+        mp.parameters(figures)
 
 
 def test_offset_of_the_other_sign():
@@ -107,7 +130,7 @@ def test_log_is_read_with_complex_values():
     figures = block_figures()
     read = mp.read_figures(log_of(figures))
     assert read["x1v_a"] == pytest.approx(figures["x1v_a"], rel=1e-9)
-    assert read["ota1_gain"] == 2000.0
+    assert read["ota2_gain"] == 3000.0
 
 
 def test_missing_or_garbled_figure_fails():
