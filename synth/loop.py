@@ -35,12 +35,12 @@ SOURCE_RESISTANCE = 1e3
 INPUT_RESISTANCE = 250e3
 INPUT_RESISTANCE_FLOOR = 200e3
 SECOND_RESISTANCE = 500e3
-DIRECT_RESISTANCE = 1e6
+DIRECT_RESISTANCE = 3e6
 
 # drawn units: the kit's generators draw res_high_po only at these widths, and MIM squares up to 30 um
 DRAWN_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 LARGEST_MIM_SIDE = 30.0
-WIDTHS = {"rin": 1.41, "rdac": 1.41, "r2": 0.69, "r1s": 0.69, "r2s": 0.69, "r0": 0.69}
+WIDTHS = {"rin": 1.41, "rdac": 1.41, "r2": 0.69, "r1s": 0.35, "r2s": 0.35, "r0": 0.35}
 UNITS = {"rin": 8, "rdac": 8, "r2": 8, "r1s": 1, "r2s": 1, "r0": 8, "c1": 12, "c2": 3}
 NOMINAL_TEMPERATURE = 27.0
 COLD = -20.0
