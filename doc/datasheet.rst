@@ -188,7 +188,10 @@ Real-number model
 model/redsig.sv carries the long records. Each integrator is a pole and a
 lag in series, y' = g u - a y and x' = w (y - x), updated by its exact
 exponentials over 50 steps a clock period, with the input held over each
-step. The summer adds x1, x2 and the DAC level with its three weights behind
+step. The first integrator also takes b s from the summing-node voltage s,
+because the summing node drives current into x1 through R1s and OTA1's finite
+transconductance turns that current into a virtual-ground error, which Rin
+and Rdac integrate like an input. The summer adds x1, x2 and the DAC level with its three weights behind
 its pole, the comparator decides at the rising edge, and the DAC moves at the
 falling edge, after 25 steps (24 and 26 for 48 % and 52 % duty cycle).
 
@@ -204,8 +207,11 @@ the model's parameters from them.
    * - integrator gains g and lags w
      - AC response of x1 from the input and from the DAC nodes, and of x2
        from x1, fitted at 25 kHz and 250 kHz
-   * - leaks a
-     - each OTA's gain at 10 Hz
+   * - first integrator's leak a and summing-node term b
+     - OTA1's virtual ground against x1 and against the summing node at
+       10 Hz, on a second integ1 whose summing node the bench holds
+   * - second integrator's leak a
+     - OTA2's gain at 10 Hz
    * - summer weights and pole
      - AC response of the summer at 1 kHz and 20 MHz, loaded by the
        comparator
@@ -241,8 +247,11 @@ Components
      - 4.17 pF a side
      - cap_mim_m3_1, 3 units of 26.2 um square
    * - R1s, R2s, R0
-     - 87.2 kOhm, 137 kOhm, 1 MOhm
-     - res_high_po 0.69 um, R0 in 8 units
+     - 259 kOhm, 402 kOhm, 3 MOhm
+     - res_high_po 0.35 um, R0 in 8 units
+   * - summing-node capacitors
+     - 24 fF a side
+     - cap_mim_m3_1, 3.3 um square
 
 Rin stays above 208 kOhm at the low corner and -20 C, so the 1 kOhm source
 moves the gain by less than 0.48 %. The x1 and x2 swings are sized to 0.54 V
@@ -454,9 +463,9 @@ Planted faults
 SNDR against input level
 ------------------------
 
-From ``make levels`` (model at tt and 27 C, integ1 extracted). The loop
-stays stable up to -0.45 dBFS, where the SNDR has fallen to 64 dB, and
-overloads at full scale.
+From ``make levels`` (model at tt and 27 C, integ1 extracted, the lowest of
+four tone phases). The loop stays stable up to -0.45 dBFS, where the SNDR
+has fallen to 64 dB, and overloads at full scale.
 
 .. image:: sndr_level.png
    :width: 500
@@ -477,22 +486,23 @@ overloads at full scale.
      - -0.45
      - 0
    * - SNDR, dB
-     - 13.2
-     - 24.6
-     - 47.1
-     - 67.1
-     - 77.6
-     - 81.1
-     - 79.2
-     - 76.2
-     - 70.0
-     - 63.9
-     - 46.6
+     - 12.5
+     - 25.0
+     - 46.3
+     - 67.6
+     - 77.1
+     - 80.7
+     - 79.1
+     - 75.9
+     - 69.7
+     - 63.6
+     - 45.3
 
 Clock duty cycle
 ----------------
 
-From ``make duty`` (model, injected noise, -6 dBFS). The loop delay is the
+From ``make duty`` (model, injected noise, -6 dBFS, the lowest of four tone
+phases). The loop delay is the
 clock's high time, which the model steps in 24 and 26 fiftieths of a period.
 
 .. list-table::
@@ -502,21 +512,24 @@ clock's high time, which the model steps in 24 and 26 fiftieths of a period.
      - 48 %, -20 / 85 C
      - 52 %, -20 / 85 C
    * - tt
-     - 80.97 / 80.33
-     - 81.35 / 80.48
+     - 80.88 / 79.75
+     - 81.05 / 79.71
    * - ss_cold
-     - 80.51 / 78.75
-     - 79.59 / 78.79
+     - 79.27 / 78.50
+     - 79.26 / 79.13
    * - ff_hot
-     - 81.19 / 81.37
-     - 79.11 / 79.83
+     - 79.65 / 80.05
+     - 78.79 / 77.71
 
-The worst is 78.75 dB at ss_cold, 85 C and 48 %.
+The worst is 77.71 dB at ff_hot, 85 C and 52 %, under 78 dB. The model now
+carries the summing node's share of OTA1's virtual ground, which is largest
+at ff_hot and 85 C, and a longer high time adds loop delay there.
+``signoff/pending`` lists it as ``duty-cycle``.
 
 Density against DC input
 ------------------------
 
-From ``make density`` (the agreement bench at tt and 27 C, integ1 extracted,
+From ``make density`` (the modulator bench at tt and 27 C, integ1 extracted,
 the decimator in the deck, the model with no injected noise). Density is the
 share of ones over cycles 100 to 500.
 
@@ -533,54 +546,87 @@ share of ones over cycles 100 to 500.
      - 0.05
      - 0.05000
      - 0.05
-     - 104.7 / 104.8
-     - 561 / 559
+     - 105.1 / 104.9
+     - 581 / 559
    * - -0.6
      - 0.2
-     - 0.20252
+     - 0.20002
      - 0.2
-     - 94.4 / 92.5
-     - 233 / 237
+     - 95.1 / 94.2
+     - 236 / 234
    * - -0.3
      - 0.35
-     - 0.35253
+     - 0.35003
      - 0.35
-     - 89.6 / 86.2
-     - 118 / 109
+     - 89.6 / 88.0
+     - 111 / 107
    * - 0
      - 0.5
-     - 0.50003
+     - 0.50002
      - 0.5
-     - 105.2 / 54.5
-     - 42.7 / 12.3
+     - 107.7 / 54.6
+     - 42.5 / 17.7
    * - +0.3
      - 0.65
      - 0.65003
      - 0.65
-     - 89.9 / 86.0
-     - 115 / 114
+     - 90.4 / 87.8
+     - 109 / 121
    * - +0.6
      - 0.8
      - 0.79752
      - 0.8
-     - 93.4 / 93.2
-     - 240 / 234
+     - 93.6 / 94.3
+     - 239 / 238
    * - +0.9
      - 0.95
-     - 0.95000
+     - 0.94750
      - 0.95
-     - 105.9 / 104.3
-     - 564 / 556
+     - 106.6 / 105.4
+     - 561 / 575
 
 Over 400 decisions the density moves in steps of 0.0025. The 1 kOhm source
 lowers the input's gain by about 0.4 % against the DAC path, so each input
 acts slightly smaller than its value (+0.5 V as 0.498 V, with 299.6 ones
 expected in 400), and a run reads one count either side depending on where
-the rare extra decision falls. At 0 V the model settles in the 1010 pattern,
-while the transistors' x1 and x2 rms are two and three times the model's,
-which points to another idle pattern. The transistor bit stream of that run
-was not saved, so the pattern itself is not shown. The agreement rows are
-held at +-0.5 V only, where the gaps are those of the results table.
+the rare extra decision falls (+0.6 V and +0.9 V here). At 0 V the two
+settle into different idle patterns, see below. The agreement rows are held
+at +-0.5 V only, where the gaps are those of the results table.
+
+Idle pattern at 0 V
+-------------------
+
+At zero input the loop has several limit cycles, and its start selects one.
+From power-up at tt, 1.8 V and 27 C the whole modulator (integ1 extracted,
+the other blocks as schematics, bench/idle.toml) settles within about 25
+clocks into the six-clock cycle 001011, which slips now and then. Started at
+rest, the model holds 1010. Started from the transistors' x1, x2 and decision
+at clock 100 (bench/idle_starts.py, tt block parameters, no injected noise),
+it enters 001011 too and follows the transistors' decisions for 40 clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, clocks 100 to 500
+     - Pattern
+     - x1 rms, mV
+     - x2 rms, mV
+   * - transistors
+     - 001011 with slips
+     - 107.7
+     - 42.5
+   * - model from rest
+     - 1010
+     - 54.6
+     - 17.7
+   * - model from the transistors at clock 100
+     - 001011 with slips
+     - 106.6
+     - 42.2
+
+Both patterns have a density of exactly one half. Pure, they put their lines
+at fs/2 and at fs/6 (170.7 kHz) and its harmonics, outside the 4 kHz band.
+What the slips put in band was not measured.
 
 Model against the transistor tone record
 ----------------------------------------
@@ -636,8 +682,11 @@ Limits of what was simulated
   comparator and the reference, which the loop shapes.
 - The model's blocks are linear. Slew, the comparator's offset and
   metastability, clock jitter and the DAC's edge asymmetry are not in it.
-- The SNDR rows come from the model alone. The only transistor spectrum is
-  the 8192-clock record at tt on the schematic integ1.
+  OTA1's virtual-ground share of the summing node is carried as its 10 Hz
+  value.
+- The SNDR rows come from the model alone. The transistor spectra are
+  8192-clock records, at tt on the schematic integ1 before the summer change
+  and at ff_hot with integ1 extracted after it.
 - integ1 is extracted with capacitance only. The other blocks are schematics
   with estimated wire loads, and no layout exists for them.
 - The decimator is timed and routed on sky130hd as a separate block. Its

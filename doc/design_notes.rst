@@ -71,8 +71,10 @@ Summing-node capacitor
 
 A 0.5 pF capacitor on each summing node made a 26 ns pole with the summer's
 50 kOhm, which cost about 0.5 dB of worst-case ideal SQNDR in the synthesis.
-The capacitor is 8 um square (about 0.13 pF). The comparator bench showed the
-kickback settling well before the next decision even with 0.5 pF.
+The capacitor was 8 um square (about 0.13 pF), and is 3.3 um square since the
+summer's resistors were raised threefold (see Tone records at ff_hot), which
+keeps the same time constant. The comparator bench showed the kickback
+settling well before the next decision even with 0.5 pF.
 
 Start-up from the rail
 ----------------------
@@ -347,7 +349,9 @@ trim itself failed at ss_cold and -20 C. Separate operating points at inputs
 virtual grounds 5.8 mV apart, a false solution. The bench now puts 2.5 MOhm
 across C1, holds each decision's input at exactly the reference, and rejects
 any operating point with a virtual ground more than 1 mV off. The fit removes
-the bench resistors' pole, and the leak comes from the OTA gain at 10 Hz.
+the bench resistors' pole. OTA2's leak comes from its gain at 10 Hz, and
+OTA1's from a second integ1 whose summing node the bench holds (see Tone
+records at ff_hot).
 
 The dac nodes follow x1 through R1s and R0 into the DAC's on-resistance
 (6 % of the input at dc with the bench gain), so the input path's gain is
@@ -429,9 +433,132 @@ without the decimator to within 0.1 % (with ``xtrtol``).
 Idle pattern at zero input
 --------------------------
 
-In the density sweep at tt, Vin = 0 gave transistor x1 and x2 rms of
-105.2 mV and 42.7 mV against the model's 54.5 mV and 12.3 mV in the 1010
-pattern, gaps of 48 % and 71 %, while every other input stayed within 8 %.
-The transistor bit stream was not saved, so the pattern behind it is not
-shown. The agreement rows are held at +-0.5 V, where this does not arise,
-and the zero-input gap stays recorded here and in the datasheet.
+At tt and Vin = 0 the transistors settle into the six-clock cycle 001011,
+with slips, where the model started at rest holds 1010. A loop with a
+half-period delay and a direct path holds a family of limit cycles at zero
+input, and the start selects one. bench/idle.spice (``signoff sim
+bench/idle.toml idle --corner tt``, integ1 extracted, 520 cycles) writes the
+decisions and x1 and x2 at every rising edge, and bench/idle_starts.py starts
+the model, with no injected noise, from rest, from the transistors' state at
+cycle 100 and from a grid of 13 by 13 states over +-0.3 V with either held
+decision. With the summer as it is now (see Tone records at ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cycle
+     - x1 / x2 rms, mV
+   * - transistors
+     - 001011 with slips (0.371 of decisions repeat the one before)
+     - 107.7 / 42.5
+   * - model from rest
+     - 1010
+     - 54.6 / 17.7
+   * - model from the transistors at cycle 100
+     - 001011 with slips, the transistors' decisions for 40 cycles
+     - 106.6 / 42.2
+
+Over the grid the model ends in 1010, 0011, 001011 and four longer cycles
+between them, set mostly by x1 and the held decision. Before the summer
+change the transistors read 105.2 and 42.6 mV and the model from their state
+103.8 and 42.8 mV, and five starts kept their cycle for 40,000 cycles. The
+model holds the transistors' cycle, so nothing was added to it. The
+agreement rows stay at +-0.5 V, where a single pattern holds.
+
+Tone records at ff_hot
+----------------------
+
+The 8192-clock tone record (bin 9, -6 dBFS) at ff_hot read 76.35 to
+77.51 dB on the transistors with integ1 extracted over four solver settings
+and two phases, below the model's whole 16-phase range of 78.7 to 82.6 dB,
+with HD3 near -81 dBc and bins 2 to 7 well above the model's. The causes
+were looked for with 1110-cycle tone segments at ff_hot and tt with the loop's
+inner nodes saved, read by scripts that are not kept, then with the benches
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Suspect
+     - What was run
+     - Finding
+   * - OTA1's pair in weak inversion at the DAC steps
+     - mean virtual ground over each DAC half-period against vin - vdac,
+       ff_hot segment
+     - linear within 1.7 % to 1.5 V (6.37 mV/V), far too little cubic term
+   * - DAC edges
+     - area of each DAC transition against the input, ff_hot segment
+     - 3.3e-12 V s per volt, the same for both directions, below -110 dBc;
+       levels steady within 35 uV
+   * - OTA1 and OTA2 internal swing
+     - first-stage outputs, ff_hot segment
+     - within +-30 mV and +-20 mV, no stage near its rail
+   * - the summing node through OTA1's output
+     - ``bench/loop_probe.toml``, OTA1's virtual ground averaged over 64
+       clocks against the input, before the fix
+     - -130 uV/V and +148 uV/V^3 at ff_hot (the input error is twice this)
+
+The summing node carries the quantizer input, and R1s carries its voltage
+into x1. OTA1 holds x1 with a low-frequency transconductance that is low at
+ff_hot, because the first-stage load xm3 sits at the edge of saturation
+there (0.383 V across it against 0.351 V of saturation voltage, 1.85 uS of
+output conductance against 0.14 uS at tt, schematic operating point), so the
+current moves OTA1's virtual ground and Rin and Rdac integrate it like an
+input. The quantization error then reaches the input unshaped, which is the
+floor in bins 2 to 7, and the cubic part is the HD3. The model bench now
+measures the virtual ground's share of x1 and of the summing node on a second
+integ1 whose summing node the bench holds, and the model carries both. On the
+old summer, with integ1 extracted, the summing node's share at ff_hot and
+85 C was 1.34e-3, and the model without injected noise read 75.14 to
+79.47 dB over 16 phases of the short record (power mean 77.70 dB), with every
+transistor record of the review inside that range. Its sndr row at ff_hot and
+85 C fell to 77.41 dB, under the 78 dB limit.
+
+The circuit was mended in the summer, which is still a schematic. Three
+attempts were weighed with the held-summing-node share at ff_hot and 85 C and
+with the model's long record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Share of the summing node
+     - Result
+   * - xm3 and the vbp diode twice as wide in OTA1 (schematic)
+     - 2.0e-3 to 1.27e-3
+     - too little alone, and it needs integ1 redrawn; left for that redraw
+   * - summer resistors doubled, estimated in the model only
+     - about half
+     - 78.7 dB at ff_hot and 85 C with both shares of a tone-segment fit
+       halved, too close to the limit
+   * - summer resistors tripled (R0 3 MOhm), 0.35 um bars
+     - 4.4e-4 (integ1 extracted)
+     - kept
+
+The narrowest bars keep R0's own distributed delay near what it was
+(99.9 % of a DAC step through R0 at the summing node in 218 to 423 ns from
+ff_hot to ss_cold at 85 C, against the 488 ns before the decision), and the
+summing-node capacitor went from 8 to 3.3 um square to keep its time
+constant. With the fix, ``bench/loop_probe.toml`` at ff_hot reads
+-2.8 uV/V and -11.6 uV/V^3, with 12 uV of spread left in the 64-clock means.
+At tt it read -15.5 uV/V and -39.6 uV/V^3 before and 7.2 uV/V and
+-32.5 uV/V^3 after, both within about 8 uV of spread.
+``make duty`` now reads 77.71 dB at ff_hot, 85 C and 52 % duty cycle, under
+78 dB, and signoff/pending lists it.
+
+Agreement in the modulator bench
+--------------------------------
+
+The modulator bench is now a command that runs bench/modulator.spice through
+signoff's header and netlist and, on the nominal run, the block simulations
+and the model at the same input. signoff leaves SIGNOFF_SEED empty on the
+nominal run and numbers the mismatch samples, which run the transistors
+alone. ngspice lowers the case of a path in d_cosim's sim_args, so under a
+folder with capitals Icarus could not open the decimator, and the agreement
+bench's error scan did not see it. The bench links the decimator's object
+into its run folder and names it from there, and its scan fails on that
+message. At tt and +0.5 V the first run gave density 0.750021, x1 and x2 rms
+90.18 and 191.33 mV, density gap 2.1e-5, x1 gap 2.59 % and x2 gap 0.17 %,
+and two mismatch samples printed no gaps (``signoff sim`` of the modulator
+bench, before the summer change).

@@ -7,7 +7,8 @@ hand and with short calculations of the sampled loop, and ran no circuit
 simulation. A second reading of the plan added the noise case R1, and a
 review of the first cut, with its benches run at crossings outside the locked
 corners and the kit's Magic generators tried, added R2 to R10, R9 from the
-plan for the model. The table
+plan for the model. A third round, on the signed-off design and the plan to
+draw every block, added R11 to R18. The table
 keeps each failing case, the fix taken and the test or run that covers it.
 Where the covering part is not built yet, its row in ``signoff/pending`` says
 so.
@@ -49,8 +50,8 @@ so.
      - A loop with a dead second integrator settles to the same 1110 pattern
        at +0.5 V, so bit density cannot see the loop order.
      - serious
-     - The modulator bench prints the rms of x1 and x2, and the agreement
-       bench holds them against the model.
+     - The modulator bench prints the rms of x1 and x2 and holds them
+       against the model.
      - ``x1_rms_mv`` and ``x2_rms_mv`` from ``modulator``; ``x1_gap`` and
        ``x2_gap`` rows at every corner. No planted fault is aimed at them,
        because its copy would rerun six transistor runs (R8); the circuit
@@ -207,3 +208,73 @@ so.
        remaining gap stays listed, see the design notes.
      - ``make tone`` records in the design notes; ``tone-record`` in
        ``signoff/pending``
+   * - R11
+     - At tt and 0 V the transistors hold the cycle 001011 with x1 and x2 rms
+       of 105 and 43 mV, where the model holds 1010 with 54.5 and 12.3 mV.
+     - serious
+     - Started from the transistors' state, the model holds their cycle and
+       follows their decisions for 40 clocks. The loop has several idle
+       cycles at 0 V and its start selects one, so the model needs nothing
+       more. Both idle patterns are in the datasheet.
+     - bench/idle.toml and bench/idle_starts.py, run at tt;
+       ``tests/test_idle_starts.py``
+   * - R12
+     - Every transistor tone record at ff_hot lies below the model's whole
+       phase range, with HD3 near -81 dBc and an unshaped floor in bins 2
+       to 7.
+     - serious
+     - The summing node drives current into x1 through R1s, and OTA1's low
+       transconductance at ff_hot turns it into an input error. The model
+       carries the share from a block simulation, the summer's resistors
+       were tripled, and the sndr row reads the lowest of four phases.
+     - ``sndr`` row; ``make tone CORNER=ff_hot``;
+       ``bench/loop_probe.toml``; ``tone-record`` in ``signoff/pending``
+       while the record lies outside the model's range
+   * - R13
+     - The whole-circuit runs cost 61 to 90 s for 130 clocks and the
+       extracted integ1 has 87 MOS instances, so the drawn blocks would put
+       CI far past its aim.
+     - serious
+     - Planned: one standard-cell input as the bit's load, integ1 redrawn
+       with fewer fingers, run costs recorded as ratios.
+     - planned with the integ1 redraw; ``ci-time`` in ``signoff/pending``
+   * - R14
+     - A modulator bench that runs the model under a mismatch header has
+       OTA2's virtual ground 1.09 mV off with seed 1, which the block fit
+       rejects, so the density_mismatch row would fail every run.
+     - serious
+     - The block simulations and the model run on the nominal run only, and
+       the samples run the transistors alone.
+     - ``density_mismatch`` row (three samples at each input); the
+       ``agreement``, ``x1_gap`` and ``x2_gap`` rows read
+       ``modulator.*``
+   * - R15
+     - Once integ2 and the summer are drawn, the two circuit faults patch
+       schematics that no bench simulates any more.
+     - serious
+     - Planned: each circuit fault patches the layout script as well, with
+       ``build = "make layout"``.
+     - planned with the drawing of integ2 and the summer
+   * - R16
+     - A command bench gets only the cells it lists, and the model and agree
+       benches took integ2 from its schematic file.
+     - serious
+     - integ2 is a listed cell, every command bench lists every leaf block,
+       and a deck's own include of a listed cell is dropped.
+     - ``tests/test_bench_cells.py``
+   * - R17
+     - spice/redsig.spice holds ideal wire capacitors, which the macro's
+       LVS refuses, and the planned assembly fault opens nothing.
+     - serious
+     - Planned: the estimates move to a bench-side copy of the top level
+       with a test against spice/redsig.spice, and the assembly fault
+       crosses x1p and x1n into integ2.
+     - planned with the macro
+   * - R18
+     - With every block drawn, CI would take 30 to 35 minutes on the
+       development machine.
+     - serious
+     - Planned: make check starts every configuration at once, the macro's
+       row runs at tt, and CI is timed after the drawing and after the
+       macro.
+     - planned with the integ1 redraw; ``ci-time`` in ``signoff/pending``

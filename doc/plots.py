@@ -14,7 +14,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "synth"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import loop  # noqa: E402
+import spectrum  # noqa: E402
 
 CLOCK = 1.024e6
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$")
@@ -92,7 +94,13 @@ def corner_table(out, path):
 
 
 def spectrum_plot(folder, path):
-    bits = 2.0 * np.loadtxt(folder / "tone.txt", usecols=2)[-2**17:] - 1.0
+    # the tone phase whose record gave the run's figure, the lowest
+    records = sorted(folder.glob("tone[0-9]*.txt"))
+    if not records:
+        raise ValueError(f"{folder} holds no tone records")
+    lowest = [spectrum.figures(spectrum.read_bits(record, 2**17, column=2), 129, 3, 512, 3)["sndr_db"]
+              for record in records]
+    bits = 2.0 * np.loadtxt(records[int(np.argmin(lowest))], usecols=2)[-2**17:] - 1.0
     window = signal.get_window("hann", bits.size)
     power = np.abs(np.fft.rfft(bits * window)) ** 2 / (np.sum(window) / 2) ** 2
     frequency = np.fft.rfftfreq(bits.size, 1.0 / CLOCK)
