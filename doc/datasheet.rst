@@ -631,36 +631,39 @@ What the slips put in band was not measured.
 Model against the transistor tone record
 ----------------------------------------
 
-``make tone`` runs the whole modulator at tt on a -6 dBFS tone at bin 9 of
-8192 clocks after 200 to settle (Hann window, noise from bin 2 to bin 32),
-with the schematic integ1, reltol = 1e-4 and a 20 ns step limit, and the model
-on the same tone and record with integ1 extracted.
+``make tone CORNER=...`` runs the whole modulator on a -6 dBFS tone at bin 9
+of 8192 clocks after 200 to settle (Hann window, noise from bin 2 to bin 32,
+reltol 1e-4, 20 ns step limit), with integ1 extracted, and the model without
+injected noise on the same record at 16 evenly spaced tone phases. One short
+record moves by several dB with the phase, so a transistor record is
+consistent with the model when it lies inside the model's range.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - SNDR, dB
-     - HD2, dBc
-   * - transistors
-     - 80.3
-     - -95.3
-   * - model, no injected noise
-     - 80.66
-     - -93.7
-   * - model, injected noise
-     - 80.47
+   * - Corner, circuit
+     - Transistors, dB (HD3, dBc)
+     - Model at the same phase, dB
+     - Model over 16 phases, dB (power mean)
+   * - ff_hot, 85 C, summer before the fix, phase 0
+     - 76.48, review record (-81)
      -
-   * - ideal sampled loop, same tone phase
-     - 79.9
-     - -95.5
+     - 75.14 to 79.47 (77.70)
+   * - ff_hot, 85 C, phase 0
+     - 81.46 (-86.0)
+     - 78.77
+     - 78.01 to 81.89 (79.39)
+   * - ff_hot, 85 C, phase 90 degrees
+     - 81.33 (-82.7)
+     - 78.07
+     - 78.01 to 81.89 (79.39)
 
-The transistor figures are those of the tone record after the flip-flop fix,
-in doc/design_notes.rst, and the model's are from ``signoff sim`` of the
-model bench as ``make tone`` runs it. The model lies 0.4 dB from the
-transistors. The transistor record's solver
-convergence is not shown, because its runs at reltol = 1e-5 and tighter did
-not finish in the time at hand, and ``signoff/pending`` lists it.
+The first row's transistor figure is the review's, on the summer before the
+fix, and its model range is the present model on that circuit. After the fix
+both transistor records lie inside the model's range and above its figure at
+the same phase, because the model carries OTA1's virtual-ground share of the
+summing node at its 10 Hz value, which is larger than the share in the running
+loop. The records were not repeated at tighter solver settings.
 
 Stretch row
 -----------

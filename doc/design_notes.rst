@@ -547,6 +547,16 @@ At tt it read -15.5 uV/V and -39.6 uV/V^3 before and 7.2 uV/V and
 ``make duty`` now reads 77.71 dB at ff_hot, 85 C and 52 % duty cycle, under
 78 dB, and signoff/pending lists it.
 
+After the fix the tone record at ff_hot (``signoff sim bench/tone.toml`` at
+ff_hot with reltol 1e-4 and a 20 ns step limit, integ1 extracted, each about
+70 minutes of one core beside other runs) reads 81.46 dB (HD3 -86.0 dBc) at
+phase 0 and 81.33 dB (HD3 -82.7 dBc) at 90 degrees. The model without
+injected noise reads 78.01 to 81.89 dB over 16 phases of the same record
+(power mean 79.39 dB), 78.77 and 78.07 dB at those two phases, so both
+records lie inside its range and above the model at their phase. The
+model's summing-node share is the 10 Hz value, which is larger than the
+share that the loop's segments show, so the model errs low.
+
 Agreement in the modulator bench
 --------------------------------
 

@@ -228,8 +228,9 @@ so.
        carries the share from a block simulation, the summer's resistors
        were tripled, and the sndr row reads the lowest of four phases.
      - ``sndr`` row; ``make tone CORNER=ff_hot``;
-       ``bench/loop_probe.toml``; ``tone-record`` in ``signoff/pending``
-       while the record lies outside the model's range
+       ``bench/loop_probe.toml``; the ff_hot records after the fix (81.46
+       and 81.33 dB) lie inside the model's 16-phase range of 78.01 to
+       81.89 dB
    * - R13
      - The whole-circuit runs cost 61 to 90 s for 130 clocks and the
        extracted integ1 has 87 MOS instances, so the drawn blocks would put
