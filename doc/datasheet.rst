@@ -280,13 +280,16 @@ gds=build/layout/integ1.gds -rd png=doc/integ1_layout.png`` after
 Results
 -------
 
-From ``make check`` in a clean clone (``signoff run signoff/integ1.toml`` and
-``signoff run signoff/redsig.toml``, both SIGNOFF PASS) at tt (1.8 V, 27 C),
+From ``.ci/run`` (``make check``) in a clean clone with an empty HOME, on the
+commit "Tone records at ff_hot after the summer fix" (``signoff run
+signoff/integ1.toml`` and ``signoff run signoff/redsig.toml``, both SIGNOFF
+PASS) at tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
 res and cap low). integ1 is simulated as extracted from its layout with
 capacitance only, and the other blocks as schematics with estimated wire
-loads. The AC and model rows run at -20 C and 85 C at each corner. Noise
-figures are estimates from .noise.
+loads. The AC and model rows run at -20 C and 85 C at each corner. The model
+SNDR rows are the lowest of four phases of the long record. Noise figures are
+estimates from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -298,15 +301,15 @@ figures are estimates from .noise.
      - Limit
      - Source
    * - model SNDR, -6 dBFS at 1007.8 Hz, dB (-20 / 85 C)
-     - 80.81 / 80.18
-     - 79.66 / 79.49
-     - 80.29 / 80.85
+     - 80.65 / 80.03
+     - 79.27 / 78.84
+     - 79.40 / 79.43
      - 78
      - model
    * - model SNDR without the injected noise, dB (-20 / 85 C)
-     - 81.55 / 81.06
-     - 80.67 / 80.43
-     - 80.76 / 80.98
+     - 81.38 / 80.35
+     - 80.08 / 79.61
+     - 79.93 / 79.37
      -
      - model
    * - integ1 input noise 23 Hz to 4 kHz, uV (-20 / 85 C)
@@ -316,56 +319,56 @@ figures are estimates from .noise.
      - 18 budget
      - extracted, model bench's .noise estimate
    * - density error, Vin = +0.5 / -0.5 V
-     - 0.00002 / 0.00002
+     - 0.0025 / 0.0025
      - 0.00003 / 0.00003
      - 0.0025 / 0.00003
      - 0.02
      - transistors
    * - model against transistors, density (+0.5 / -0.5 V)
-     - 0.00002 / 0.00002
+     - 0.0025 / 0.0025
      - 0.00003 / 0.00003
      - 0.0025 / 0.00003
      - 0.015
      - model and transistors
    * - model against transistors, x1 rms, %
-     - 2.6 / 0.1
-     - 4.8 / 0.1
-     - 8.1 / 1.2
+     - 0.8 / 1.2
+     - 0.6 / 8.6
+     - 4.9 / 4.3
      - 20
      - model and transistors
    * - model against transistors, x2 rms, %
-     - 0.2 / 0.3
-     - 0.6 / 5.0
-     - 12.7 / 1.0
+     - 2.6 / 4.5
+     - 3.0 / 2.6
+     - 0.6 / 3.1
      - 20
      - model and transistors
    * - x1 rms, mV (Vin = +0.5 V)
-     - 90.2
-     - 72.1
-     - 129.5
+     - 91.1
+     - 74.5
+     - 124.4
      -
      - transistors
    * - x2 rms, mV (Vin = +0.5 V)
-     - 191
-     - 174
-     - 241
+     - 181
+     - 177
+     - 213
      -
      - transistors
    * - decimator word error at cycle 512, LSB (+0.5 / -0.5 V)
-     - 28 / 29
-     - 20 / 22
-     - 27 / 31
+     - 32 / 33
+     - 27 / 27
+     - 39 / 40
      - 328
      - transistors with the RTL in d_cosim
    * - start-up, us (from the rails)
-     - 15.9 (7.0)
-     - 19.0 (11.2)
-     - 13.6 (19.1)
+     - 15.8 (7.4)
+     - 19.1 (11.1)
+     - 13.5 (18.7)
      - 50
      - transistors
    * - power, uW
      - 159
-     - 140
+     - 139
      - 179
      - 300 at tt
      - transistors
@@ -376,33 +379,33 @@ figures are estimates from .noise.
      - 1.2
      - extracted
    * - OTA1 offset mean, mV
-     - -0.046
+     - -0.045
      - -0.045
      - -0.046
      - +-0.5
      - extracted
    * - OTA1 loop unity-gain frequency, MHz (-20 / 85 C)
-     - 7.65 / 5.29
-     - 7.65 / 5.06
-     - 7.81 / 5.51
+     - 7.79 / 5.39
+     - 7.80 / 5.16
+     - 7.94 / 5.60
      - 4
      - extracted
    * - OTA1 phase margin, deg
-     - 76.0 / 72.0
-     - 83.5 / 79.7
-     - 66.7 / 63.9
+     - 75.6 / 71.6
+     - 82.8 / 79.3
+     - 66.2 / 63.3
      - 55
      - extracted
    * - OTA1 CMFB phase margin, deg
-     - 66.7 / 65.6
-     - 70.9 / 69.4
-     - 61.9 / 61.7
+     - 66.5 / 65.3
+     - 70.7 / 69.2
+     - 61.5 / 61.1
      - 45
      - extracted
    * - OTA2 phase margin, deg
-     - 87.3 / 81.8
-     - 93.4 / 87.1
-     - 80.2 / 76.0
+     - 87.3 / 81.6
+     - 93.6 / 87.1
+     - 79.9 / 75.4
      - 45
      - schematic
    * - OTA1 noise at 1 kHz, nV/rtHz (-20 / 85 C)
@@ -414,23 +417,25 @@ figures are estimates from .noise.
 
 The transistor rows run the whole modulator, integ1 extracted, with the
 decimator's RTL acting on the bit through d_cosim. Three fixed-seed mismatch
-samples at each input at tt keep the density error within 0.00003 and the
-word error within 38 LSB. The offset rows come from 30 fixed-seed mismatch
+samples at each input at tt keep the density error within 0.0025 (one
+decision in 400, sample 3 at +0.5 V) and the word error within 43 LSB. The offset rows come from 30 fixed-seed mismatch
 samples a corner on the extracted integ1 alone, with OTA1 in unity feedback
 through integ1's ports. The comparator makes no wrong decision in 28 at any
 corner. The crossings outside these corners are tabled in
 doc/design_notes.rst, and every row held there too.
 
-At ff_hot and Vin = +0.5 V the transistors read 299 ones in 400 decisions
-(density 0.74752) and the model 300. The 1 kOhm source makes +0.5 V act as
-about 0.498 V, for 299.6 ones expected, so either count is the input's own,
-and which one a run reads depends on where the extra 0 falls. The run with
-299 has x1 and x2 rms 8 % and 13 % above the model's, the largest gaps in
-the table. The same run without the decimator in the deck read 300, with
-gaps of 4 % and 9 %.
+At tt at both inputs and at ff_hot at +0.5 V the transistors read one
+decision in 400 off the ideal count (299 ones at +0.5 V, 101 at -0.5 V) and
+the model reads the ideal count. The 1 kOhm source makes +-0.5 V act as about
++-0.498 V, for 299.6 and 100.4 ones expected, so either count is the input's
+own, and which one a run reads depends on where the extra decision falls.
+Before the summer change the same runs at tt read the ideal count. The
+largest rms gap is x1's 8.6 % at ss_cold and -0.5 V.
 
-The worst model SNDR is 79.49 dB at ss_cold and 85 C, where the noise takes
-0.94 dB off. The injected noise costs 0.1 to 1.0 dB over the corners.
+The worst model SNDR is 78.84 dB at ss_cold and 85 C, where the noise takes
+0.77 dB off. The lowest phase with and without the injected noise differs by
+-0.06 to 0.81 dB over the corners: each is the lowest of its own four
+records, and one phase moves by several tenths of a dB with the noise.
 
 .. image:: model_spectrum.png
    :width: 500

@@ -411,7 +411,12 @@ The plan's 3.5 minutes a run is missed by a factor of about 3. Attempts:
    * - decimator left out
      - 5 % of the run's time
 
-The CI time stays listed in signoff/pending with this figure.
+After the agreement moved into the modulator bench (the agree bench and its
+six transistor runs gone), the whole of CI on the commit "Tone records at
+ff_hot after the summer fix", in the same way, passed in 35 min 19 s (spec
+checks 1676 s, faults 400 s, unit tests 196 s beside them), with 15
+whole-modulator transients. The CI time stays listed in signoff/pending with
+this figure.
 
 Density step at ff_hot
 ----------------------

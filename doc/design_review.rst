@@ -181,8 +181,8 @@ so.
        modulator run and the CI wall time are recorded in the design notes.
      - ``startup_rail`` and ``density_mismatch`` rows; design notes. With
        the agreement bench and the decimator in the deck, CI took 42 min
-       48 s, over its 30 minutes, and ``ci-time`` in ``signoff/pending``
-       keeps it open
+       48 s; with the agreement in the modulator bench, 35 min 19 s, over
+       its 30 minutes, and ``ci-time`` in ``signoff/pending`` keeps it open
    * - R9
      - With 32 model steps a period the half-period delay is 16 steps, so
        48 % and 52 % duty cycle fall between steps and were simulated as

@@ -61,7 +61,8 @@ configurations, prints signoff/pending and closes with a count.
 
 ## Results
 
-From `make check` on this revision in a clean clone with an empty HOME
+From `.ci/run` (`make check`) on the commit "Tone records at ff_hot after
+the summer fix", in a clean clone with an empty HOME
 (`signoff run signoff/integ1.toml` and `signoff run signoff/redsig.toml`,
 both SIGNOFF PASS, corners tt, ss_cold and ff_hot). integ1 is simulated as
 extracted from its layout (capacitance only), and every other block as its
@@ -71,25 +72,25 @@ and both temperature ends where the row has them. Noise is an estimate from
 
 | Figure | Worst | Limit | Source |
 |---|---|---|---|
-| model SNDR, -6 dBFS at 1007.8 Hz, 4 kHz band | 79.49 dB (ss_cold, 85 C) | 78 dB | model, parameters from the block simulations, integ1 extracted |
-| model SNDR, stretch row | 79.49 dB | 84 dB, stretch | model; beyond the NTF's ideal SQNDR, see the datasheet |
-| model SNDR at 48 % and 52 % clock duty cycle | 78.75 dB (ss_cold, 85 C, 48 %) | 78 dB | model, `make duty` |
-| bit density error, Vin = +-0.5 V | 0.0025 (ff_hot, +0.5 V) | 0.02 | whole modulator, integ1 extracted |
-| bit density error at typical | 0.00002 | 0.02 | whole modulator, integ1 extracted |
-| bit density error, 3 mismatch samples at typical | 0.00003 | 0.02 | whole modulator, integ1 extracted |
-| model against transistors, bit density | 0.0025 (ff_hot, +0.5 V) | 0.015 | model and whole modulator |
-| model against transistors, x1 and x2 rms | 8.1 % and 12.7 % (ff_hot, +0.5 V) | 20 % | model and whole modulator |
-| decimator word at cycle 512 | 38 LSB (tt, mismatch sample) | 328 LSB | whole modulator with the RTL in d_cosim |
+| model SNDR, -6 dBFS at 1007.8 Hz, 4 kHz band, lowest of 4 phases | 78.84 dB (ss_cold, 85 C) | 78 dB | model, parameters from the block simulations, integ1 extracted |
+| model SNDR, stretch row | 78.84 dB | 84 dB, stretch | model; beyond the NTF's ideal SQNDR, see the datasheet |
+| model SNDR at 48 % and 52 % clock duty cycle | 77.71 dB (ff_hot, 85 C, 52 %), unmet, in signoff/pending | 78 dB | model, `make duty` |
+| bit density error, Vin = +-0.5 V | 0.0025 (tt, -0.5 V) | 0.02 | whole modulator, integ1 extracted |
+| bit density error at typical | 0.0025 (-0.5 V) | 0.02 | whole modulator, integ1 extracted |
+| bit density error, 3 mismatch samples at typical | 0.0025 (+0.5 V, sample 3) | 0.02 | whole modulator, integ1 extracted |
+| model against transistors, bit density | 0.0025 (tt, -0.5 V) | 0.015 | model and whole modulator, modulator bench |
+| model against transistors, x1 and x2 rms | 8.6 % (ss_cold, -0.5 V) and 4.5 % (tt, -0.5 V) | 20 % | model and whole modulator, modulator bench |
+| decimator word at cycle 512 | 40 LSB (ff_hot, -0.5 V) | 328 LSB | whole modulator with the RTL in d_cosim |
 | start-up to within 20 mV of vcm | 19.0 us (ss_cold) | 50 us | whole modulator, integ1 extracted |
-| start-up from OTA outputs at vdd | 19.1 us (ff_hot) | 50 us | whole modulator, integ1 extracted |
+| start-up from OTA outputs at vdd | 18.7 us (ff_hot) | 50 us | whole modulator, integ1 extracted |
 | power at tt, 1.8 V, 27 C | 159 uW | 300 uW | whole modulator, integ1 extracted |
 | OTA1 offset sigma, 30 samples | 0.272 mV (ss_cold) | 1.2 mV | integ1 extracted |
 | OTA1 offset mean | -0.046 mV (ff_hot) | +-0.5 mV | integ1 extracted |
-| OTA1 loop unity-gain frequency | 5.06 MHz (ss_cold, 85 C) | 4 MHz | integ1 extracted, loaded by integ2 and the summer |
-| OTA1 phase margin | 63.9 deg (ff_hot, 85 C) | 55 deg | integ1 extracted |
-| OTA1 CMFB phase margin | 61.7 deg (ff_hot, 85 C) | 45 deg | integ1 extracted |
-| OTA2 phase margin | 76.0 deg (ff_hot, 85 C) | 45 deg | schematic |
-| OTA2 CMFB phase margin | 59.6 deg (ff_hot, 85 C) | 45 deg | schematic |
+| OTA1 loop unity-gain frequency | 5.16 MHz (ss_cold, 85 C) | 4 MHz | integ1 extracted, loaded by integ2 and the summer |
+| OTA1 phase margin | 63.3 deg (ff_hot, 85 C) | 55 deg | integ1 extracted |
+| OTA1 CMFB phase margin | 61.1 deg (ff_hot, 85 C) | 45 deg | integ1 extracted |
+| OTA2 phase margin | 75.4 deg (ff_hot, 85 C) | 45 deg | schematic |
+| OTA2 CMFB phase margin | 58.7 deg (ff_hot, 85 C) | 45 deg | schematic |
 | OTA1 input pair drain-source voltage | 599 mV (ss_cold, -20 C) | 150 mV | integ1 extracted |
 | integ1 noise at the input, 23 Hz to 4 kHz | 14.4 uV (ss_cold, 85 C) | 18 uV budget | integ1 extracted, .noise estimate |
 | comparator wrong decisions | 0 of 28 | 0 | schematic |
@@ -107,10 +108,10 @@ builds, SNDR against level and duty cycle, and the limits of what was
 simulated. The crossings outside the locked corners, the tone records and the
 run times are in doc/design_notes.rst.
 
-The whole of `make check` took 42 min 48 s and, on this revision's code,
-46 min 53 s of wall time on the machine's 8 cores, over the 30 minutes that
-CI aims at. signoff/pending lists it with the
-tone record, and `make check` prints that list.
+The whole of `.ci/run` on this revision took 35 min 19 s of wall time in a
+clean clone with an empty HOME on the machine's 8 cores (spec checks 1676 s,
+faults 400 s), over the 30 minutes that CI aims at. signoff/pending lists it
+with the model's SNDR at 52 % duty cycle, and `make check` prints that list.
 
 ## Building and checking
 
