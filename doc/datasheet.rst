@@ -283,9 +283,8 @@ Results
 From ``.ci/run`` (``make check``) in a clean clone with an empty HOME, on the
 commit "Tone records at ff_hot after the summer fix" (``signoff run
 signoff/integ1.toml`` and ``signoff run signoff/redsig.toml``, both SIGNOFF
-PASS) at tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low). integ1 is simulated as extracted from its layout with
+PASS) at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
+ff_hot (ff, 1.98 V, 85 C, res and cap low). integ1 is simulated as extracted from its layout with
 capacitance only, and the other blocks as schematics with estimated wire
 loads. The AC and model rows run at -20 C and 85 C at each corner. The model
 SNDR rows are the lowest of four phases of the long record. Noise figures are
@@ -418,9 +417,11 @@ estimates from .noise.
 The transistor rows run the whole modulator, integ1 extracted, with the
 decimator's RTL acting on the bit through d_cosim. Three fixed-seed mismatch
 samples at each input at tt keep the density error within 0.0025 (one
-decision in 400, sample 3 at +0.5 V) and the word error within 43 LSB. The offset rows come from 30 fixed-seed mismatch
-samples a corner on the extracted integ1 alone, with OTA1 in unity feedback
-through integ1's ports. The comparator makes no wrong decision in 28 at any
+decision in 400, sample 3 at +0.5 V); the word error of five of them was read
+from that run's logs and stays within 43 LSB, and the sixth's (sample 3 at
++0.5 V) was not read. The offset rows come from 30 fixed-seed mismatch samples
+a corner on the extracted integ1 alone, with OTA1 in unity feedback through
+integ1's ports. The comparator makes no wrong decision in 28 at any
 corner. The crossings outside these corners are tabled in
 doc/design_notes.rst, and every row held there too.
 

@@ -108,10 +108,11 @@ builds, SNDR against level and duty cycle, and the limits of what was
 simulated. The crossings outside the locked corners, the tone records and the
 run times are in doc/design_notes.rst.
 
-The whole of `.ci/run` on this revision took 35 min 19 s of wall time in a
-clean clone with an empty HOME on the machine's 8 cores (spec checks 1676 s,
-faults 400 s), over the 30 minutes that CI aims at. signoff/pending lists it
-with the model's SNDR at 52 % duty cycle, and `make check` prints that list.
+The whole of `.ci/run` on the commit "Tone records at ff_hot after the summer
+fix" took 35 min 19 s of wall time in a clean clone with an empty HOME on
+the machine's 8 cores (spec checks 1676 s, faults 400 s), over the 30 minutes
+that CI aims at. signoff/pending lists it with the model's SNDR at 52 % duty
+cycle, and `make check` prints that list.
 
 ## Building and checking
 
