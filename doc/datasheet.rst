@@ -417,9 +417,10 @@ estimates from .noise.
 The transistor rows run the whole modulator, integ1 extracted, with the
 decimator's RTL acting on the bit through d_cosim. Three fixed-seed mismatch
 samples at each input at tt keep the density error within 0.0025 (one
-decision in 400, sample 3 at +0.5 V); the word error of five of them was read
-from that run's logs and stays within 43 LSB, and the sixth's (sample 3 at
-+0.5 V) was not read. The offset rows come from 30 fixed-seed mismatch samples
+decision in 400, sample 3 at +0.5 V) and the word error within 43 LSB (read
+from the logs of the CI run on the commit "README and datasheet: name the
+commit the CI time comes from", which printed the same worst figures). The
+offset rows come from 30 fixed-seed mismatch samples
 a corner on the extracted integ1 alone, with OTA1 in unity feedback through
 integ1's ports. The comparator makes no wrong decision in 28 at any
 corner. The crossings outside these corners are tabled in

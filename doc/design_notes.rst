@@ -415,8 +415,10 @@ After the agreement moved into the modulator bench (the agree bench and its
 six transistor runs gone), the whole of CI on the commit "Tone records at
 ff_hot after the summer fix", in the same way, passed in 35 min 19 s (spec
 checks 1676 s, faults 400 s, unit tests 196 s beside them), with 15
-whole-modulator transients. The CI time stays listed in signoff/pending with
-this figure.
+whole-modulator transients. A second run in the same way on the commit
+"README and datasheet: name the commit the CI time comes from" passed with
+the same figures in 36 min 21 s (spec checks 1730 s, faults 428 s). The CI
+time stays listed in signoff/pending with these figures.
 
 Density step at ff_hot
 ----------------------
