@@ -3,7 +3,7 @@
 * bias
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA unit, long for matching
 xmnb vbp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 2 uA for the load bias
-xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.3 l=14 ad=2.987 as=2.987 pd=21.18 ps=21.18 $ load current over three, trimmed for the cmfb centre
+xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.15 l=8 ad=4.974 as=4.974 pd=34.88 ps=34.88 $ load current over three, trimmed for the cmfb centre
 
 * first stage
 * The cmfb steers part of the tail, not the loads, because the long load devices
@@ -20,8 +20,8 @@ xm1a1 d1a inp tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=
 xm1a2 d1a inp tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other diagonal
 xm1b1 d1b inn tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ half of 405 um2, flicker noise and offset, weak inversion
 xm1b2 d1b inn tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other diagonal
-xm3a d1a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 420 um2, low gm against the pair
-xm3b d1b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=14 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 420 um2, low gm against the pair
+xm3a d1a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 400 um2, w/l 6.25 keeps 100 mv beyond vdsat at ff and 85 c, noise share still small
+xm3b d1b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 400 um2, w/l 6.25 keeps 100 mv beyond vdsat at ff and 85 c, noise share still small
 
 * second stage
 xm5a outp d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA, short for gm against the load
