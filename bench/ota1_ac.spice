@@ -48,13 +48,20 @@ xi2 x1p x1n vg2p vg2n vg2p vg2n x2p x2n cm2 cm2 vcm ib2 vdd vss integ2
 rf2p vg2p x2p 4meg noisy=0
 rf2n vg2n x2n 4meg noisy=0
 
-* The op starts the integrator outputs at vcm; from zero it takes gmin
-* stepping at every analysis, ten times as long.
+* Newton alone converges only from near the answer, so every analysis starts
+* from the ota outputs at vcm, the virtual grounds at the input and the first
+* stages at a second-stage gate voltage below vdd, with the held clock's
+* buffer in its state. Without them ss_cold at -20 C took the op from a
+* transient that had not settled.
 .nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+.nodeset v(vgp)=0.9 v(vgn)=0.9 v(vg2p)=0.9 v(vg2n)=0.9
+.nodeset v(xi1.xota.d1a)={vdd-0.62} v(xi1.xota.d1b)={vdd-0.62}
+.nodeset v(xi2.xota.d1a)={vdd-0.62} v(xi2.xota.d1b)={vdd-0.62}
 xsum x1p x1n x2p x2n dacp dacn sump sumn vss summer
 xcomp sump sumn clk bit bitb vdd vss comparator
 vclk clk_source 0 0
 rclk clk_source clk 50
+.nodeset v(xcomp.ck)=0 v(xcomp.ckb)={vdd}
 
 * ota1 alone for its own input noise
 * inn follows outp only at dc, so the ota runs open loop above a fraction of a hertz
@@ -67,14 +74,15 @@ rnf noutp ninn 1g noisy=0
 cnf ninn 0 1
 * From zero the op can land the follower in its state with both outputs at the
 * rails (ss, res low, -20 C), so it starts from the operating point instead.
-.nodeset v(noutp)=0.9 v(noutn)=0.9
+.nodeset v(noutp)=0.9 v(noutn)=0.9 v(ninn)=0.9
+.nodeset v(xotan.d1a)={vdd-0.62} v(xotan.d1b)={vdd-0.62}
 
 .include $ROOT/bench/loop_gain_figures.spice
 
 * headroom and noise at the operating point that the loop gain checked
 .control
 if ($?on_point)
-  save xi1.xota.d1a xi1.xota.d1b xi1.xota.tail noutp noutn vcm2
+  save xi1.xota.d1a xi1.xota.d1b xi1.xota.tail vdd noutp noutn vcm2
   op
   let vds_a = v(xi1.xota.d1a) - v(xi1.xota.tail)
   let vds_b = v(xi1.xota.d1b) - v(xi1.xota.tail)
@@ -92,6 +100,19 @@ if ($?on_point)
     echo "ota1_ac: $&noise_ota_diff V differential, $&noise_ota_cm V common mode from vcm"
   else
     set noise_ota_on_point
+  end
+
+* First-stage load headroom, read on the schematic noise ota because the
+* extracted devices are renumbered; the extracted loads' vds is a node voltage.
+  let load_vds_a = v(vdd) - v(xi1.xota.d1a)
+  let load_vds_b = v(vdd) - v(xi1.xota.d1b)
+  let load_vds_mv = 1000*(load_vds_a + load_vds_b - abs(load_vds_a - load_vds_b))/2
+  print load_vds_mv
+  if ($?noise_ota_on_point)
+    let margin_a = abs(@m.xotan.xm3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotan.xm3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin_b = abs(@m.xotan.xm3b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotan.xm3b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let load_margin_mv = 1000*(margin_a + margin_b - abs(margin_a - margin_b))/2
+    print load_margin_mv
   end
 
 * noise in the signal band, referred to the modulator input

@@ -44,15 +44,21 @@ iic 0 cmi dc 0 ac 0
 rf2p cfp x2p 4meg
 rf2n cfn x2n 4meg
 
-* The op starts the integrator outputs at vcm; from zero it takes gmin
-* stepping at every analysis, ten times as long.
+* Newton alone converges only from near the answer, so every analysis starts
+* from the ota outputs at vcm, the virtual grounds at the input and the first
+* stages at a second-stage gate voltage below vdd, with the held clock's
+* buffer in its state.
 .nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+.nodeset v(vg1p)=0.9 v(vg1n)=0.9 v(vgp)=0.9 v(vgn)=0.9
+.nodeset v(xi1.xota.d1a)={vdd-0.62} v(xi1.xota.d1b)={vdd-0.62}
+.nodeset v(xi2.xota.d1a)={vdd-0.62} v(xi2.xota.d1b)={vdd-0.62}
 
 * summer and comparator as the load
 xsum x1p x1n x2p x2n dacp dacn sump sumn vss summer
 xcomp sump sumn clk bit bitb vdd vss comparator
 vclk clk_source 0 0
 rclk clk_source clk 50
+.nodeset v(xcomp.ck)=0 v(xcomp.ckb)={vdd}
 
 .include $ROOT/bench/loop_gain_figures.spice
 .end
