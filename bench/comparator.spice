@@ -57,11 +57,11 @@ vdiff diff 0 pwl(0 0.1
 esp sp cm diff 0 0.5
 esn sn cm diff 0 -0.5
 
-* summing node impedance
-rsp sp inp 100k
-rsn sn inn 100k
-csp inp 0 0.5p
-csn inn 0 0.5p
+* summing node impedance, the summer's 150 kohm divider and its 24 ff
+rsp sp inp 150k
+rsn sn inn 150k
+csp inp 0 24f
+csn inn 0 24f
 
 xcmp inp inn clk bit bitb vddcmp 0 comparator
 
