@@ -1,5 +1,6 @@
 CONFIG := signoff/redsig.toml
-CORE := signoff/integ1.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHECK := build/check
 PYTHON ?= python3
 SIM_OUT := build/sim
 COSIM := build/cosim/sinc3.vvp
@@ -38,25 +39,27 @@ $(COSIM): rtl/sinc3.sv
 	echo '+timescale+1ns/1ps' > build/cosim/timescale.f
 	iverilog -g2012 -s sinc3 -c build/cosim/timescale.f -o $@ rtl/sinc3.sv
 
-test:
+test: model cosim
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml
 
 signoff: layout model cosim
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the unit tests and the drawn core's sign-off run beside the long one, and
-# their logs are printed after it
+# the unit tests and every configuration in signoff/ start at once, and their
+# logs are printed when the last one ends
 check: layout model cosim
-	mkdir -p build
-	rm -f build/pytest.rc build/signoff_core.rc build/signoff.rc
-	( $(PYTHON) -m pytest -q tests --junitxml=build/pytest.xml > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
-	( signoff run $(CORE) > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc ) & \
-	signoff run $(CONFIG); echo $$? > build/signoff.rc; wait
-	cat build/pytest.log build/signoff_core.log
+	rm -rf $(CHECK)
+	mkdir -p $(CHECK)
+	( $(PYTHON) -m pytest -q tests --junitxml=$(CHECK)/pytest.xml > $(CHECK)/pytest.log 2>&1; echo $$? > $(CHECK)/pytest.rc ) & \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(CHECK)/$$name.log 2>&1; echo $$? > $(CHECK)/$$name.rc ) & \
+	done; \
+	wait
+	cat $(CHECK)/pytest.log $(CONFIGS:signoff/%.toml=$(CHECK)/%.log)
 	cat signoff/pending
-	tclsh tests/tally.tcl build/pytest.xml build/pytest.rc build/signoff_core.rc build/signoff.rc
+	tclsh tests/tally.tcl $(CHECK)/pytest.xml $(CHECK)/pytest.rc $(CONFIGS:signoff/%.toml=$(CHECK)/%.rc)
 
 # outside CI: the 8192-clock tone record of the transistors at one corner, an
 # hour or more of one core, beside the model at 16 phases of the same record
