@@ -38,14 +38,14 @@ set ngbehavior=hsa
 """
 
 
-def header(temperature):
+def header(temperature, root=ROOT):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / COMBINED
     lines = [f"* ota1_ac at tt, 1.8 V, {temperature} C"]
     lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
     lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     lines += [f".include {kit / model}" for model in MODELS]
     lines += [".option seed=1 num_threads=1", f".temp {temperature}", ".param vdd=1.8"]
-    lines += [f".include {ROOT / 'spice' / cell}.spice" for cell in CELLS]
+    lines += [f".include {root / 'spice' / cell}.spice" for cell in CELLS]
     return "\n".join(lines) + "\n"
 
 
@@ -54,8 +54,8 @@ def run_bench(folder, root, temperature=85):
         pytest.fail("ngspice is not on PATH")
     folder.mkdir()
     (folder / ".spiceinit").write_text(SPICEINIT)
-    body = BENCH.read_text().split("\n", 1)[1].replace("$ROOT", str(root))
-    (folder / "run.sp").write_text(header(temperature) + body)
+    body = (root / BENCH.relative_to(ROOT)).read_text().split("\n", 1)[1].replace("$ROOT", str(root))
+    (folder / "run.sp").write_text(header(temperature, root) + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, timeout=120, cwd=folder)
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
