@@ -175,376 +175,396 @@ proc tie_gate {d i side ring} {
     rect metal1 [expr {[gx $d $i] - $h}] $y [expr {[gx $d $i] + $h}] $ring
 }
 
-# p+ tap ring on centre lines x1 x2 y1 y2, with met1 on top
+# p+ tap on a horizontal or vertical centre line, with met1 on top
+proc tap_line {x1 y1 x2 y2} {
+    rect psubdiff [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    if {$y1 == $y2} {
+        set contact [list [expr {$x1 + 0.395}] [expr {$y1 - 0.085}] [expr {$x2 - 0.395}] [expr {$y2 + 0.085}]]
+    } else {
+        set contact [list [expr {$x1 - 0.085}] [expr {$y1 + 0.395}] [expr {$x2 + 0.085}] [expr {$y2 - 0.395}]]
+    }
+    rect psubdiffcont {*}$contact
+    rect viali {*}$contact
+    rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+}
+
 proc tap_ring {x1 y1 x2 y2} {
-    foreach {a b c e} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect psubdiff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$e + 0.085}]
-        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$e + 0.085}]
-        rect psubdiffcont [expr {$a + 0.395}] [expr {$b - 0.085}] [expr {$c - 0.395}] [expr {$e + 0.085}]
-        rect viali [expr {$a + 0.395}] [expr {$b - 0.085}] [expr {$c - 0.395}] [expr {$e + 0.085}]
-        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$e + 0.115}]
-    }
-    foreach {a b c e} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect psubdiff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$e + 0.085}]
-        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$e + 0.085}]
-        rect psubdiffcont [expr {$a - 0.085}] [expr {$b + 0.395}] [expr {$c + 0.085}] [expr {$e - 0.395}]
-        rect viali [expr {$a - 0.085}] [expr {$b + 0.395}] [expr {$c + 0.085}] [expr {$e - 0.395}]
-        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$e + 0.115}]
-    }
+    tap_line $x1 $y1 $x2 $y1
+    tap_line $x1 $y2 $x2 $y2
+    tap_line $x1 $y1 $x1 $y2
+    tap_line $x2 $y1 $x2 $y2
 }
 
-# p+ tap strip without metal, joined to a ring at both ends
-proc tap_strip {x1 x2 y} {
-    rect psubdiff [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-    rect psubdiffcont [expr {$x1 + 0.395}] [expr {$y - 0.085}] [expr {$x2 - 0.395}] [expr {$y + 0.085}]
+# four fingers between dummy fingers in a p+ tap ring with its lower-left
+# centre lines at x y. The dummies are kept off the main diffusion, or their
+# shared stripe would tie them to a signal and LVS would keep them.
+proc matched_row {name gen x y w l {split 0}} {
+    set params [list w $w l $l guard 0]
+    set row [dict create left $x bottom $y]
+    set dl [place ${name}dl $gen [expr {$x + 0.7}] [expr {$y + 0.7}] [concat $params nf 1]]
+    set x1 [expr {[dict get $dl right] + 0.4}]
+    if {$split} {
+        # wide fingers are too far from the ring for latch-up, so the row
+        # is split in two halves around a tap column
+        set a [place ${name}a $gen $x1 [expr {$y + 0.7}] [concat $params nf 2]]
+        set xt [expr {[dict get $a right] + 0.485}]
+        set b [place ${name}b $gen [expr {$xt + 0.485}] [expr {$y + 0.7}] [concat $params nf 2]]
+        dict set row a $a
+        dict set row b $b
+        set last $b
+    } else {
+        set last [place $name $gen $x1 [expr {$y + 0.7}] [concat $params nf 4]]
+        dict set row main $last
+    }
+    set dr [place ${name}dr $gen [expr {[dict get $last right] + 0.4}] [expr {$y + 0.7}] [concat $params nf 1]]
+    set right [expr {[dict get $dr right] + 0.7}]
+    set top [expr {[dict get $last top] + 0.7}]
+    tap_ring $x $y $right $top
+    if {$split} {
+        tap_line $xt $y $xt $top
+    }
+    foreach d [list $dl $dr] side {left right} {
+        set yd [expr {[dict get $d cy] - 6}]
+        set ring [expr {$side eq "left" ? $x : $right}]
+        bar $d $yd {0 1} $ring [sx $d [expr {$side eq "left" ? 1 : 0}]]
+        via $ring $yd 1 2
+        tie_gate $d 1 bottom $y
+    }
+    dict set row right $right
+    dict set row top $top
+    return $row
 }
 
-proc draw_ota {} {
+proc draw_ota {x0 y0} {
     load integ1_ota
     box values 0 0 0 0
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8_lvt
-    set ring_all {viagb 100 viagt 100}
+    set pins {}
 
-    # row a: second-stage sinks in abba pairs between dummy end fingers
-    set ra [place xm6 $nfet 2 1.5 [list w 16 l 8 nf 18 {*}$ring_all]]
+    # input quad beside the resistors, a b b a between dummies
+    set quad [matched_row xm1 $nfet [expr {$x0 + 2.6}] 1.5 135 1.5]
+    set q [dict get $quad main]
+    set qr [dict get $quad right]
 
-    # row b: bias units and cmfb amplifier
-    set y [expr {[dict get $ra top] + 0.6}]
-    set x 2
-    set rb {}
-    foreach {name w l nf} {xmct 16 8 1  xmb 16 8 1  xmt 16 8 4  xmnb 16 8 1  xmtc 4 4 3  xmc 10 1 2} {
-        set d [place $name $nfet $x $y [list w $w l $l nf $nf viagb 100]]
-        dict set rb $name $d
-        set x [expr {[dict get $d right] + 0.6}]
-    }
+    # nulling resistors in the gap east of the quad, top ends at the drains
+    set zc [expr {[dict get $q top] - 12.1}]
+    set rz [place xrz sky130_fd_pr__res_high_po_0p69 [expr {$qr + 1.0}] [expr {$zc - 11.8}] {l 18.31 nx 2 viagb 100}]
+    set xd [expr {[dict get $rz right] + 1.4}]
 
-    # row d: pmos under the vdd strap
-    set top 135.3
-    set x 2
-    set rd {}
-    foreach {name w l nf} {xmpb 10.3 14 1  xm3 15 14 4  xmcp 4 4 4  xm5 10 1 8} {
-        set height [expr {$w + 1.66}]
-        set d [place $name $pfet $x [expr {$top - $height}] [list w $w l $l nf $nf {*}$ring_all]]
-        dict set rd $name $d
-        set x [expr {[dict get $d right] + 0.6}]
-    }
-    rect nwell 1.7 [expr {[dict get $rd xm3 bottom] - 0.3}] [expr {$x - 0.3}] [expr {$top + 0.3}]
-
-    # input quad inside its own tap ring
-    set ring_left 7.0
-    set ring_bottom 40.0
-    set qparams {w 15 l 1.5 nf 18 guard 0}
-    set dparams {w 15 l 1.5 nf 1 guard 0}
-    set q2y [expr {$ring_bottom + 0.7}]
-    set q1y [expr {$q2y + 15.88 + 1.4}]
-    set quad {}
-    foreach {row qy} [list q1 $q1y q2 $q2y] {
-        set q [place $row $nfet [expr {$ring_left + 3.18}] $qy $qparams]
-        dict set quad $row $q
-        dict set quad ${row}dl [place ${row}dl $nfet [expr {$ring_left + 0.7}] $qy $dparams]
-        dict set quad ${row}dr [place ${row}dr $nfet [expr {[dict get $q right] + 0.4}] $qy $dparams]
-    }
-    set q1 [dict get $quad q1]
-    set q2 [dict get $quad q2]
-    set ring_right [expr {[dict get $q1 right] + 3.18}]
-    set ring_top [expr {[dict get $q1 top] + 0.7}]
-    tap_ring $ring_left $ring_bottom $ring_right $ring_top
-    tap_strip $ring_left $ring_right [expr {[dict get $q2 top] + 0.7}]
-
-    # nulling resistors above the quad
-    set rz [place xrz sky130_fd_pr__res_high_po_0p69 30.505 78.2 {l 18.31 nx 2 viagb 100}]
-
-    # sense resistors along the east edge
-    set rs [place xrcm sky130_fd_pr__res_high_po_0p35 152.96 1.5 {l 128 nx 8 viagb 100}]
+    # second-stage sinks at the bottom of the main column
+    set sink [matched_row xm6 $nfet $xd 1.5 64 8 1]
+    set sa [dict get $sink a]
+    set sb [dict get $sink b]
 
     # miller capacitors, za/outp units below zb/outn units
     set cap {}
-    set cx0 [expr {86.0 + 14.345}]
+    set cx0 [expr {$xd + 14.345}]
     set cx1 [expr {$cx0 + 28.69 + 1.5}]
-    set cy0 [expr {41.0 + 13.615}]
+    set cy0 [expr {[dict get $sink top] + 1.6 + 13.615}]
     set cy1 [expr {$cy0 + 27.23 + 1.5}]
     foreach {name cx cy} [list xcca1 $cx0 $cy0  xcca2 $cx1 $cy0  xccb1 $cx0 $cy1  xccb2 $cx1 $cy1] {
         dict set cap $name [place $name sky130_fd_pr__cap_mim_m3_1 \
             [expr {$cx - 14.345}] [expr {$cy - 13.615}] {w 26.83 l 26.83}]
     }
+    set east [expr {$cx1 + 14.345}]
 
-    # sense capacitors east of row b
-    set scy 27.855
-    set sxb 92.0
+    # bias and tail units
+    set x $xd
+    set ylow [expr {$cy1 + 13.615 + 1.7}]
+    set lo {}
+    foreach {name nf} {xmnb 1 xmb 1 xmt 4} {
+        set d [place $name $nfet $x $ylow [list w 16 l 8 nf $nf viagb 100 viagt 100]]
+        dict set lo $name $d
+        set x [expr {[dict get $d right] + 0.6}]
+    }
+
+    # cmfb amplifier and sense capacitors
+    set yhigh [expr {[dict get $lo xmt top] + 0.9}]
+    set x $xd
+    set hi {}
+    foreach {name w l nf} {xmct 16 8 1  xmc 10 1 2  xmtc 4 4 3} {
+        set d [place $name $nfet $x $yhigh [list w $w l $l nf $nf viagb 100]]
+        dict set hi $name $d
+        set x [expr {[dict get $d right] + 0.6}]
+    }
+    set sxb [expr {$x + 0.4 + 5.93}]
     set sxa [expr {$sxb + 11.86 + 1.5}]
-    place xccmb sky130_fd_pr__cap_mim_m3_1 [expr {$sxb - 5.93}] [expr {$scy - 5.2}] {w 10 l 10}
-    place xccma sky130_fd_pr__cap_mim_m3_1 [expr {$sxa - 5.93}] [expr {$scy - 5.2}] {w 10 l 10}
+    set scy [expr {$yhigh + 5.2}]
+    place xccmb sky130_fd_pr__cap_mim_m3_1 [expr {$sxb - 5.93}] $yhigh {w 10 l 10}
+    place xccma sky130_fd_pr__cap_mim_m3_1 [expr {$sxa - 5.93}] $yhigh {w 10 l 10}
 
+    # output trunks, then the sense resistors
+    set x_outn [expr {$east + 0.8}]
+    set x_outp [expr {$east + 1.8}]
+    set rs [place xrcm sky130_fd_pr__res_high_po_0p35 [expr {$x_outp + 0.8}] 1.2 {l 128 nx 8 viagb 100}]
     set width [expr {[dict get $rs right] + 0.265}]
-    set height 136.8
 
-    # trunk columns
-    set x9 [sx $q1 9]
-    set x_d1a [expr {$x9 - 1.0}]
-    set x_d1b [expr {$x9 + 1.0}]
-    set x_tail $x9
-    set x_inp [expr {$ring_right + 1.0}]
-    set x_inn [expr {$ring_right + 2.0}]
-    set x_vq 49.5
-    set x_vbp 59.5
-    set x_ca 78.3
-    set x_cmo 80.3
-    set x_cb 82.5
-    set x_za 84.5
-    set x_cms 112.5
-    set x_outn 146.6
-    set x_outp 147.6
-
-    # supply straps; vdd starts above the top poly contacts of row d
-    set pins {}
-    dict set pins vss [pin vss metal1 0 0 $width 1.6]
-    dict set pins vdd [pin vdd metal1 0 135.185 $width $height]
-
-    # row a: ib gates, dummies, drains
-    set ya [dict get $ra cy]
-    set last 18
-    gate_bar $ra top 2 17
-    tie_gate $ra 1 bottom [dict get $ra bottom]
-    tie_gate $ra $last bottom [dict get $ra bottom]
-    set outp_stripes {}
-    set outn_stripes {}
-    foreach k {1 2 3 4 5 6 7 8} net {outp outn outn outp outp outn outn outp} {
-        lappend ${net}_stripes [expr {2 * $k}]
+    # pmos row over the resistors, top-aligned under the vdd rail
+    set top [expr {$y0 + 1.6 + 26.66}]
+    set x [expr {$qr - 72.25}]
+    set up {}
+    foreach {name w l nf} {xmpb 17.15 8 1  xmcp 4 4 4  xm3 25 8 4  xm5 20 1 4} {
+        set height [expr {$w + 1.66}]
+        set d [place $name $pfet $x [expr {$top - $height}] [list w $w l $l nf $nf viagb 100 viagt 100]]
+        dict set up $name $d
+        set x [expr {[dict get $d right] + 0.6}]
     }
-    set vss_stripes {}
-    for {set j 0} {$j <= $last} {incr j} {
-        if {$j ni $outp_stripes && $j ni $outn_stripes} {
-            lappend vss_stripes $j
-        }
+    set xmpb [dict get $up xmpb]
+    set xmcp [dict get $up xmcp]
+    set xm3 [dict get $up xm3]
+    set xm5 [dict get $up xm5]
+    rect nwell [expr {[dict get $xmpb left] - 0.3}] [expr {[dict get $xm3 bottom] - 0.3}] \
+        [expr {$x - 0.3}] [expr {$top + 0.3}]
+
+    # supply rails
+    dict set pins vss [pin vss metal1 [expr {$x0 - 1.0}] 0 $width 1.6]
+    rect metal2 [expr {$x0 - 1.0}] 0 [expr {$x0 + 0.3}] 1.0
+    rect via1 [expr {$x0 - 0.8}] 0.2 [expr {$x0 + 0.1}] 0.8
+    dict set pins vdd [pin vdd metal1 [expr {[dict get $xmpb left] - 0.3}] [expr {$top - 0.115}] [expr {$x - 0.3}] [expr {$top + 1.5}]]
+
+    # quad gates on the bottom contacts, inp on the outer fingers
+    set yc [gy $q bottom]
+    set x_inp [expr {$x0 + 0.6}]
+    set x_inn [expr {$x0 + 1.6}]
+    set ya [expr {$yc - 0.9}]
+    foreach i {1 4} {
+        via [gx $q $i] $yc 1 2
+        vwire metal2 [gx $q $i] $ya $yc
     }
-    bar $ra [expr {$ya + 4}] $outp_stripes [sx $ra [lindex $outp_stripes 0]] $x_outp
-    bar $ra [expr {$ya + 1}] $outn_stripes [sx $ra [lindex $outn_stripes 0]] $x_outn
-    via $x_outp [expr {$ya + 4}] 2 3
-    via $x_outn [expr {$ya + 1}] 2 3
-    bar $ra [expr {$ya - 4}] $vss_stripes [sx $ra 0] [sx $ra $last]
-    set xj [expr {[sx $ra 0] - 0.27}]
-    hwire metal2 [expr {$ya - 4}] $xj [sx $ra 0]
-    vwire metal2 $xj 1.0 [expr {$ya - 4}]
-    via $xj 1.0 1 2
-    rect metal1 2.3 [dict get $ra top] [expr {min([dict get $rb xmc right], [dict get $ra right]) - 0.3}] [dict get $rb xmct bottom]
+    hwire metal2 $ya $x_inp [gx $q 4]
+    gate_bar $q bottom 2 3
+    set yb [expr {$yc + 1.2}]
+    via [gx $q 2] $yc 1 2
+    vwire metal2 [gx $q 2] $yc $yb
+    hwire metal2 $yb $x_inn [gx $q 2]
+    dict set pins inp [list metal2 $x_inp $ya]
+    dict set pins inn [list metal2 $x_inn $yb]
 
-    # row b tracks
-    set xmct [dict get $rb xmct]
-    set xmb [dict get $rb xmb]
-    set xmt [dict get $rb xmt]
-    set xmnb [dict get $rb xmnb]
-    set xmtc [dict get $rb xmtc]
-    set xmc [dict get $rb xmc]
-    set y0 [dict get $xmct bottom]
-    set t_vss [expr {$y0 + 1.2}]
-    set t_cmo [expr {$y0 + 2.0}]
-    set t_tail [expr {$y0 + 2.8}]
-    set t_ca [expr {$y0 + 6.0}]
-    set t_cb [expr {$y0 + 6.8}]
-    set t_vbp [expr {$y0 + 8.0}]
-    set t_ctail [expr {$y0 + 9.2}]
-
-    # ib gates of the unit row, xmb as diode
-    set h [expr {[dict get $xmct l] / 2.0 - 0.02}]
-    set yb [gy $xmct top]
-    rect metal1 [expr {[gx $xmct 1] - $h}] [expr {$yb - 0.115}] [expr {[gx $xmnb 1] + $h}] [expr {$yb + 0.115}]
-    diode $xmb 0 1 top
-
-    # ib to both rows and the west pin
-    set ya_gate [gy $ra top]
-    set x_ib [gx $ra 2]
-    via $x_ib $ya_gate 1 3
-    via $x_ib $yb 1 3
-    vwire metal3 $x_ib $ya_gate $yb
-    hwire metal3 $yb 0.2 $x_ib
-    dict set pins ib [pin ib metal3 0 [expr {$yb - 0.5}] 1 [expr {$yb + 0.5}]]
-
-    # vss
-    hwire metal2 $t_vss [sx $xmct 1] [sx $xmtc 3]
-    foreach {d stripes} [list $xmct 1 $xmb 1 $xmt {0 2 4} $xmnb 1 $xmtc {1 3}] {
-        foreach j $stripes { via [sx $d $j] $t_vss 1 2 }
-    }
-    vwire metal2 [sx $xmt 0] $y0 $t_vss
-    via [sx $xmt 0] $y0 1 2
-
-    # cmo diode and cmi gates
-    diode $xmtc 0 1 top
-    bar $xmtc $t_cmo 0 [sx $xmtc 0] $x_cmo
-    via $x_cmo $t_cmo 2 3
-    gate_bar $xmtc top 2 3
-    set ycmi [gy $xmtc top]
-    via [gx $xmtc 2] $ycmi 1 4
-    hwire metal4 $ycmi 0.5 [gx $xmtc 2]
-    via 0.5 $ycmi 3 4
-    dict set pins cmi [pin cmi metal3 0 [expr {$ycmi - 0.5}] 1 [expr {$ycmi + 0.5}]]
-
-    # tail
-    hwire metal2 $t_tail $x_tail [sx $xmtc 2]
-    foreach {d j} [list $xmt 1 $xmt 3 $xmtc 2] { via [sx $d $j] $t_tail 1 2 }
-    via $x_tail $t_tail 2 3
-
-    # ctail, ca, cb, vbp
-    hwire metal2 $t_ctail [sx $xmct 0] [sx $xmc 1]
-    via [sx $xmct 0] $t_ctail 1 2
-    via [sx $xmc 1] $t_ctail 1 2
-    bar $xmc $t_ca 0 $x_ca [sx $xmc 0]
-    via $x_ca $t_ca 2 3
-    bar $xmc $t_cb 2 $x_cb [sx $xmc 2]
-    via $x_cb $t_cb 2 3
-    bar $xmnb $t_vbp 0 [sx $xmnb 0] $x_vbp
-    via $x_vbp $t_vbp 2 3
-
-    # cms and vcm gates of the cmfb pair
-    set ycms [gy $xmc top]
-    via [gx $xmc 1] $ycms 1 2
-    hwire metal2 $ycms [gx $xmc 1] $x_cms
-    via $x_cms $ycms 2 3
-    set yvcm [gy $xmc bottom]
-    via [gx $xmc 2] $yvcm 1 4
-    hwire metal4 $yvcm 0.5 [gx $xmc 2]
-    via 0.5 $yvcm 3 4
-    dict set pins vcm [pin vcm metal3 0 [expr {$yvcm - 0.5}] 1 [expr {$yvcm + 0.5}]]
-
-    # quad drains and tail
-    set c1 [dict get $q1 cy]
-    set c2 [dict get $q2 cy]
-    set odd {1 3 5 7 9 11 13 15 17}
-    bar $q1 [expr {$c1 - 3}] $odd [sx $q1 1] [sx $q1 17]
-    bar $q2 [expr {$c2 - 3}] $odd [sx $q2 1] [sx $q2 17]
-    bar $q1 [expr {$c1 + 3}] {0 2 4 6 8} [sx $q1 0] $x_d1a
-    bar $q1 [expr {$c1 + 5}] {10 12 14 16 18} $x_d1b [sx $q1 18]
-    bar $q2 [expr {$c2 + 3}] {0 2 4 6 8} [sx $q2 0] $x_d1b
-    bar $q2 [expr {$c2 + 5}] {10 12 14 16 18} $x_d1a [sx $q2 18]
-    via $x_tail [expr {$c1 - 3}] 2 3
-    via $x_tail [expr {$c2 - 3}] 2 3
-    via $x_d1a [expr {$c1 + 3}] 2 3
-    via $x_d1a [expr {$c2 + 5}] 2 3
-    via $x_d1b [expr {$c1 + 5}] 2 3
-    via $x_d1b [expr {$c2 + 3}] 2 3
-    vwire metal3 $x_tail [expr {$c1 - 3}] $t_tail
-
-    # quad gates, inp and inn cross on met4
-    gate_bar $q1 top 1 9
-    gate_bar $q1 top 10 18
-    gate_bar $q2 bottom 1 9
-    gate_bar $q2 bottom 10 18
-    set y_inp [expr {$ring_top + 1.5}]
-    set y_inn [expr {$ring_bottom - 1.2}]
-    set g1 [gy $q1 top]
-    set g2 [gy $q2 bottom]
-    via [gx $q1 3] $g1 1 3
-    vwire metal3 [gx $q1 3] $g1 $y_inp
-    via [gx $q1 3] $y_inp 3 4
-    via [gx $q2 18] $g2 1 2
-    hwire metal2 $g2 [gx $q2 18] $x_inp
-    via $x_inp $g2 2 3
-    vwire metal3 $x_inp $g2 $y_inp
-    via $x_inp $y_inp 3 4
-    hwire metal4 $y_inp 0.5 $x_inp
-    via 0.5 $y_inp 3 4
-    dict set pins inp [pin inp metal3 0 [expr {$y_inp - 0.5}] 1 [expr {$y_inp + 0.5}]]
-    via [gx $q2 3] $g2 1 3
-    vwire metal3 [gx $q2 3] $g2 $y_inn
-    via [gx $q2 3] $y_inn 3 4
-    via [gx $q1 18] $g1 1 2
-    hwire metal2 $g1 [gx $q1 18] $x_inn
-    via $x_inn $g1 2 3
-    vwire metal3 $x_inn $g1 $y_inn
-    via $x_inn $y_inn 3 4
-    hwire metal4 $y_inn 0.5 $x_inn
-    via 0.5 $y_inn 3 4
-    dict set pins inn [pin inn metal3 0 [expr {$y_inn - 0.5}] 1 [expr {$y_inn + 0.5}]]
-
-    # quad dummies tied to the ring
-    foreach name [dict keys $quad q?d?] {
-        set d [dict get $quad $name]
-        set yd [expr {[dict get $d cy] - 6}]
-        if {[string match *l $name]} {
-            bar $d $yd {0 1} $ring_left [sx $d 1]
-            via $ring_left $yd 1 2
-        } else {
-            bar $d $yd {0 1} [sx $d 0] $ring_right
-            via $ring_right $yd 1 2
-        }
-        if {[string match q1* $name]} {
-            tie_gate $d 1 top $ring_top
-        } else {
-            tie_gate $d 1 bottom $ring_bottom
-        }
-    }
-
-    # quad ring to the vss track
-    set yq [expr {$c2 + 1}]
-    via $ring_right $yq 1 2
-    hwire metal2 $yq $ring_right $x_vq
-    via $x_vq $yq 2 3
-    vwire metal3 $x_vq $yq $t_vss
-    via $x_vq $t_vss 2 3
-
-    # nulling resistors
+    # quad drains up, tail across to the units
+    set y_d1a [expr {$zc + 9.6}]
+    set y_d1b [expr {$zc + 10.6}]
     set rza [expr {[dict get $rz cx] - 0.585}]
     set rzb [expr {[dict get $rz cx] + 0.585}]
-    set zc [dict get $rz cy]
-    via $rza [expr {$zc - 10.6}] 1 2
-    hwire metal2 [expr {$zc - 10.6}] $x_d1a $rza
-    via $x_d1a [expr {$zc - 10.6}] 2 3
-    via $rzb [expr {$zc - 9.7}] 1 2
-    hwire metal2 [expr {$zc - 9.7}] $x_d1b $rzb
-    via $x_d1b [expr {$zc - 9.7}] 2 3
-    rect metal1 [expr {[dict get $rz right] - 0.45}] $ring_top [expr {[dict get $rz right] - 0.15}] [dict get $rz bottom]
+    bar $q $y_d1a {0 4} [sx $q 0] $rza
+    via $rza $y_d1a 1 2
+    via [sx $q 2] $y_d1b 1 2
+    hwire metal2 $y_d1b [sx $q 2] $rzb
+    via $rzb $y_d1b 1 2
+    via [sx $q 0] $y_d1a 2 3
+    via [sx $q 2] $y_d1b 2 3
+    set xmnb [dict get $lo xmnb]
+    set xmb [dict get $lo xmb]
+    set xmt [dict get $lo xmt]
+    set ylc [dict get $xmt cy]
+    set y_tail [expr {$ylc - 5.5}]
+    bar $q $y_tail {1 3} [sx $q 1] [sx $xmt 3]
+    foreach j {1 3} { via [sx $xmt $j] $y_tail 1 2 }
 
-    # miller capacitors
+    # quad and resistor rings to the unit rows
+    set ybot [dict get $xmnb bottom]
+    rect metal1 [expr {$qr - 0.115}] [expr {$ybot - 0.115}] [expr {$xd + 0.5}] [expr {$ybot + 0.2}]
+    set zbot [dict get $rz bottom]
+    rect metal1 [expr {$qr - 0.115}] [expr {$zbot - 0.1}] [expr {[dict get $rz cx]}] [expr {$zbot + 0.2}]
+    rect metal1 [expr {$xd + 0.3}] [dict get $xmt top] [expr {[dict get $xmt right] - 0.3}] [dict get $hi xmct bottom]
+
+    # bias row: ib gates, vss sources, vbp out of xmnb
+    set h [expr {[dict get $xmnb l] / 2.0 - 0.02}]
+    set yg [gy $xmnb top]
+    rect metal1 [expr {[gx $xmnb 1] - $h}] [expr {$yg - 0.115}] [expr {[gx $xmt 4] + $h}] [expr {$yg + 0.115}]
+    diode $xmb 0 1 top
+    set y_vss [expr {$ylc - 7}]
+    hwire metal2 $y_vss [sx $xmnb 1] [sx $xmt 4]
+    foreach {d stripes} [list $xmnb 1 $xmb 1 $xmt {0 2 4}] {
+        foreach j $stripes { via [sx $d $j] $y_vss 1 2 }
+    }
+    vwire metal2 [sx $xmt 4] $ybot $y_vss
+    via [sx $xmt 4] $ybot 1 2
+    set x_vbp [expr {$rza - 0.6}]
+    set y_vbp [expr {$y0 + 1.0}]
+    bar $xmnb [expr {$ylc + 3}] 0 $x_vbp [sx $xmnb 0]
+    vwire metal2 $x_vbp [expr {$ylc + 3}] $y_vbp
+    hwire metal2 $y_vbp [gx $xmpb 1] $x_vbp
+
+    # ib down to the sinks under the miller capacitors
+    set x_ib [gx $sa 1]
+    set y_ib [expr {$ylow + 0.9}]
+    via $x_ib $yg 1 3
+    vwire metal3 $x_ib $y_ib $yg
+    via $x_ib $y_ib 2 3
+    set y_g6 [gy $sa top]
+    vwire metal2 $x_ib $y_g6 $y_ib
+    gate_bar $sa top 1 2
+    gate_bar $sb top 1 2
+    hwire metal2 $y_g6 $x_ib [gx $sb 1]
+    via $x_ib $y_g6 1 2
+    via [gx $sb 1] $y_g6 1 2
+    dict set pins ib [list metal3 $x_ib $yg]
+
+    # sink drains to the output trunks, sources to the ring
+    set cs [dict get $sa cy]
+    hwire metal2 [expr {$cs + 2}] [sx $sa 0] $x_outp
+    hwire metal2 [expr {$cs - 2}] [sx $sa 2] $x_outn
+    hwire metal2 [expr {$cs - 6}] [sx $sa 1] [dict get $sink right]
+    foreach {d outp outn} [list $sa 0 2 $sb 2 0] {
+        via [sx $d $outp] [expr {$cs + 2}] 1 2
+        via [sx $d $outn] [expr {$cs - 2}] 1 2
+        via [sx $d 1] [expr {$cs - 6}] 1 2
+    }
+    via $x_outp [expr {$cs + 2}] 2 3
+    via $x_outn [expr {$cs - 2}] 2 3
+    via [dict get $sink right] [expr {$cs - 6}] 1 2
+
+    # cmfb row
+    set xmct [dict get $hi xmct]
+    set xmc [dict get $hi xmc]
+    set xmtc [dict get $hi xmtc]
+    set yhb [dict get $xmct bottom]
+    set ygl [gy $xmct bottom]
+    via [gx $xmct 1] $ygl 1 2
+    via [gx $xmct 1] $yg 1 2
+    vwire metal2 [gx $xmct 1] $yg $ygl
+    set y_ctail [expr {[dict get $xmc cy] - 1.4}]
+    bar $xmct $y_ctail 0 [sx $xmct 0] [sx $xmc 1]
+    via [sx $xmc 1] $y_ctail 1 2
+    foreach {d j} [list $xmct 1 $xmtc 1 $xmtc 3] {
+        vwire metal2 [sx $d $j] $yhb [expr {$yhb + 2.0}]
+        via [sx $d $j] [expr {$yhb + 2.0}] 1 2
+        via [sx $d $j] $yhb 1 2
+    }
+    diode $xmtc 0 1 top
+    gate_bar $xmtc top 2 3
+    via [gx $xmtc 2] [gy $xmtc top] 1 2
+    dict set pins cmi [list metal2 [gx $xmtc 2] [gy $xmtc top]]
+    via [gx $xmc 2] [gy $xmc bottom] 1 2
+    dict set pins vcm [list metal2 [gx $xmc 2] [gy $xmc bottom]]
+    set x_tail [sx $xmtc 2]
+    via $x_tail $y_tail 2 3
+    vwire metal3 $x_tail $y_tail [dict get $xmtc cy]
+    via $x_tail [dict get $xmtc cy] 1 3
+
+    # ca and cb over to the pmos row on metal4, cmo under them on metal2
+    set y_ca [expr {[dict get $xmcp bottom] - 3.5}]
+    set y_cmo [expr {$y_ca + 1.0}]
+    set y_cb [expr {$y_ca + 2.0}]
+    set ycp [expr {[dict get $xmcp cy] - 0.9}]
+    foreach {d j y} [list $xmc 0 $y_ca  $xmc 2 $y_cb  $xmtc 0 $y_cmo] {
+        via [sx $d $j] [dict get $d cy] 1 4
+        vwire metal4 [sx $d $j] [dict get $d cy] $y
+    }
+    foreach {j y} [list 0 $y_ca  4 $y_cb] {
+        via [sx $xmcp $j] $ycp 1 4
+        vwire metal4 [sx $xmcp $j] $y $ycp
+    }
+    hwire metal4 $y_ca [sx $xmcp 0] [sx $xmc 0]
+    hwire metal4 $y_cb [sx $xmcp 4] [sx $xmc 2]
+    via [sx $xmcp 2] [dict get $xmcp cy] 1 2
+    vwire metal2 [sx $xmcp 2] $y_cmo [dict get $xmcp cy]
+    hwire metal2 $y_cmo [sx $xmcp 2] [sx $xmtc 0]
+    via [sx $xmtc 0] $y_cmo 2 4
+    dict set pins cmo [list metal4 [sx $xmtc 0] $y_cmo]
+
+    # pmos row: cmfb loads and mirror, vbp diode and load gates
+    diode $xmcp 0 1 bottom
+    gate_bar $xmcp bottom 2 4
+    diode $xmcp 4 4 bottom
+    diode $xmpb 0 1 bottom
+    via [gx $xmpb 1] [gy $xmpb bottom] 1 2
+    vwire metal2 [gx $xmpb 1] $y_vbp [gy $xmpb bottom]
+    gate_bar $xm3 bottom 1 4
+    set x_g3 [gx $xm3 1]
+    via $x_g3 [gy $xm3 bottom] 1 2
+    vwire metal2 $x_g3 $y_vbp [gy $xm3 bottom]
+
+    # d1a: load drains and outer second-stage gates
+    set yd1a [gy $xm5 bottom]
+    hwire metal2 $yd1a [sx $xm3 0] [gx $xm5 4]
+    foreach x [list [sx $xm3 0] [sx $xm3 4] [gx $xm5 1] [gx $xm5 4]] { via $x $yd1a 1 2 }
+    vwire metal3 [sx $q 0] $y_d1a $yd1a
+    via [sx $q 0] $yd1a 2 3
+
+    # d1b
+    set yd1b [gy $xm5 top]
+    hwire metal2 $yd1b [sx $xm3 2] [gx $xm5 3]
+    foreach i {2 3} { via [gx $xm5 $i] $yd1b 1 2 }
+    via [sx $xm3 2] [expr {$yd1b - 0.6}] 1 2
+    vwire metal2 [sx $xm3 2] [expr {$yd1b - 0.6}] $yd1b
+    vwire metal3 [sx $q 2] $y_d1b $yd1b
+    via [sx $q 2] $yd1b 2 3
+
+    # vdd sources
+    set yvdd [expr {$top - 2.0}]
+    hwire metal2 $yvdd [sx $xmpb 1] [sx $xm5 3]
+    foreach {d stripes} [list $xmpb 1 $xmcp {1 3} $xm3 {1 3} $xm5 {1 3}] {
+        foreach j $stripes { via [sx $d $j] $yvdd 1 2 }
+    }
+    vwire metal2 [sx $xmpb 1] $yvdd $top
+    via [sx $xmpb 1] $top 1 2
+
+    # second-stage drains east to the trunks
+    set y_op [expr {[dict get $xm5 cy] - 3.0}]
+    set y_on [expr {[dict get $xm5 cy] - 1.5}]
+    bar $xm5 $y_op {0 4} [sx $xm5 0] $x_outp
+    bar $xm5 $y_on 2 [sx $xm5 2] $x_outn
+    via $x_outp $y_op 2 3
+    via $x_outn $y_on 2 3
+    vwire metal3 $x_outp 0.4 $y_op
+    vwire metal3 $x_outn 0.4 $y_on
+    dict set pins outp [list metal3 $x_outp]
+    dict set pins outn [list metal3 $x_outn]
+
+    # nulling resistors to the miller top plates
     set a1 [dict get $cap xcca1]
     set a2 [dict get $cap xcca2]
     set b1 [dict get $cap xccb1]
     set b2 [dict get $cap xccb2]
-    foreach {p q} [list $a1 $a2 $b1 $b2] {
-        rect metal3 [expr {[dict get $p cx] + 14.345}] [expr {[dict get $p cy] - 13.615}] \
-            [expr {[dict get $q cx] - 14.345}] [expr {[dict get $q cy] + 13.615}]
-    }
-    set y_za [expr {$zc + 9.6}]
-    set y_zb [expr {$zc + 10.6}]
-    set y_zas [expr {[dict get $a1 bottom] - 1.2}]
+    set y_za [expr {$zc - 10.7}]
+    set y_zb [expr {$zc - 9.7}]
+    set y_zas [expr {$cy0 - 13.615 - 0.8}]
+    set y_zbs [expr {$cy1 + 13.615 + 0.8}]
     via $rza $y_za 1 4
-    hwire metal4 $y_za $rza $x_za
-    vwire metal4 $x_za $y_za $y_zas
-    hwire metal4 $y_zas $x_za [expr {[dict get $a2 cx] - 0.73}]
-    foreach d [list $a1 $a2] {
-        vwire metal4 [expr {[dict get $d cx] - 0.73}] $y_zas [expr {[dict get $d cy] - 12.0}]
-    }
+    vwire metal4 $rza $y_zas $y_za
+    hwire metal4 $y_zas $rza [expr {$cx1 - 0.73}]
     via $rzb $y_zb 1 4
-    hwire metal4 $y_zb $rzb [expr {[dict get $b2 cx] - 0.73}]
-    foreach d [list $b1 $b2] {
-        vwire metal4 [expr {[dict get $d cx] - 0.73}] $y_zb [expr {[dict get $d cy] + 12.0}]
+    vwire metal4 $rzb $y_zb $y_zbs
+    hwire metal4 $y_zbs $rzb [expr {$cx1 - 0.73}]
+    foreach cx [list $cx0 $cx1] {
+        vwire metal4 [expr {$cx - 0.73}] $y_zas [expr {$cy0 - 12.0}]
+        vwire metal4 [expr {$cx - 0.73}] $y_zbs [expr {$cy1 + 12.0}]
     }
-    hwire metal4 [dict get $a2 cy] [expr {[dict get $a2 cx] + 14.085}] $x_outp
-    via $x_outp [dict get $a2 cy] 3 4
-    hwire metal4 [dict get $b2 cy] [expr {[dict get $b2 cx] + 14.085}] $x_outn
-    via $x_outn [dict get $b2 cy] 3 4
 
-    # sense capacitors
+    # miller bottom plates to the trunks
+    foreach {p q2} [list $a1 $a2 $b1 $b2] {
+        rect metal3 [expr {[dict get $p cx] + 14.345}] [expr {[dict get $p cy] - 13.615}] \
+            [expr {[dict get $q2 cx] - 14.345}] [expr {[dict get $q2 cy] + 13.615}]
+    }
+    hwire metal4 $cy0 [expr {$cx1 + 14.085}] $x_outp
+    via $x_outp $cy0 3 4
+    hwire metal4 $cy1 [expr {$cx1 + 14.085}] $x_outn
+    via $x_outn $cy1 3 4
+
+    # sense capacitors: cms plates, outputs on the top plates
     rect metal3 [expr {$sxb + 5.93}] [expr {$scy - 5.2}] [expr {$sxa - 5.93}] [expr {$scy + 5.2}]
-    set y_sp [expr {$scy - 6.2}]
-    set y_sn [expr {$scy + 6.2}]
-    hwire metal4 $y_sp [expr {$sxa - 0.73}] $x_outp
-    vwire metal4 [expr {$sxa - 0.73}] $y_sp [expr {$scy - 4.0}]
-    via $x_outp $y_sp 3 4
-    hwire metal4 $y_sn [expr {$sxb - 0.73}] $x_outn
-    vwire metal4 [expr {$sxb - 0.73}] $y_sn [expr {$scy + 4.0}]
-    via $x_outn $y_sn 3 4
+    vwire metal4 [expr {$sxa - 0.73}] [expr {$scy + 4.0}] $y_op
+    via [expr {$sxa - 0.73}] $y_op 2 4
+    vwire metal4 [expr {$sxb - 0.73}] [expr {$scy + 4.0}] $y_on
+    via [expr {$sxb - 0.73}] $y_on 2 4
+    set ycms [gy $xmc top]
+    set x_cms [expr {$sxa + 7.0}]
+    via [gx $xmc 1] $ycms 1 2
+    hwire metal2 $ycms [gx $xmc 1] $x_cms
     hwire metal4 $scy [expr {$sxa + 5.67}] $x_cms
-    via $x_cms $scy 3 4
+    via $x_cms $scy 2 4
 
-    # sense resistors, chains zigzag between the two ends
+    # sense resistors, both chains enter and leave at the top
     set rx [dict get $rs cx]
     set rc [dict get $rs cy]
-    set t1 [expr {$rc - 65.7}]
-    set t2 [expr {$rc - 65.0}]
-    set t3 [expr {$rc - 64.3}]
-    set u1 [expr {$rc + 64.3}]
-    set u2 [expr {$rc + 65.0}]
+    set t1 [expr {$rc + 65.7}]
+    set t2 [expr {$rc + 65.0}]
+    set t3 [expr {$rc + 64.3}]
+    set u1 [expr {$rc - 64.3}]
+    set u2 [expr {$rc - 65.0}]
     for {set k 1} {$k <= 8} {incr k} {
         set r$k [expr {$rx + ($k - 4.5) * 0.83}]
     }
@@ -562,86 +582,7 @@ proc draw_ota {} {
     via $r7 $t3 1 2
     via $r8 $t3 1 2
     hwire metal2 $t3 $x_cms $r8
-    via $x_cms $t3 2 3
-    vwire metal3 $x_cms $t3 $ycms
-
-    # row d
-    set xmpb [dict get $rd xmpb]
-    set xm3 [dict get $rd xm3]
-    set xmcp [dict get $rd xmcp]
-    set xm5 [dict get $rd xm5]
-
-    # vbp: bias diode and load gates
-    diode $xmpb 0 1 bottom
-    gate_bar $xm3 bottom 1 4
-    set yvbp [gy $xm3 bottom]
-    via $x_vbp $yvbp 1 3
-    vwire metal3 $x_vbp $t_vbp $yvbp
-    set xj [expr {[gx $xm3 1] - 6.0}]
-    via $xj $yvbp 1 2
-    hwire metal2 $yvbp [gx $xmpb 1] $xj
-    vwire metal2 [gx $xmpb 1] $yvbp [gy $xmpb bottom]
-    via [gx $xmpb 1] [gy $xmpb bottom] 1 2
-
-    # d1a: load drains and second-stage gates
-    set yd1a [gy $xm5 bottom]
-    hwire metal2 $yd1a [sx $xm3 0] [gx $xm5 8]
-    via [sx $xm3 0] $yd1a 1 2
-    via [sx $xm3 4] $yd1a 1 2
-    foreach i {1 4 5 8} { via [gx $xm5 $i] $yd1a 1 2 }
-    via $x_d1a $yd1a 2 3
-    vwire metal3 $x_d1a [expr {$c2 + 5}] $yd1a
-
-    # d1b
-    set yd1b [gy $xm5 top]
-    hwire metal2 $yd1b $x_d1b [gx $xm5 7]
-    foreach i {2 3 6 7} { via [gx $xm5 $i] $yd1b 1 2 }
-    via [sx $xm3 2] [expr {$yd1b - 0.6}] 1 2
-    vwire metal2 [sx $xm3 2] [expr {$yd1b - 0.6}] $yd1b
-    via $x_d1b $yd1b 2 3
-    vwire metal3 $x_d1b [expr {$c2 + 3}] $yd1b
-
-    # vdd track
-    set yvdd 133.3
-    hwire metal2 $yvdd [sx $xmpb 1] [sx $xm5 7]
-    foreach {d stripes} [list $xmpb 1 $xm3 {1 3} $xmcp {1 3} $xm5 {1 3 5 7}] {
-        foreach j $stripes { via [sx $d $j] $yvdd 1 2 }
-    }
-    vwire metal2 [sx $xmpb 1] $yvdd $top
-    via [sx $xmpb 1] $top 1 2
-
-    # cmfb loads and mirror
-    diode $xmcp 0 1 bottom
-    gate_bar $xmcp bottom 2 4
-    diode $xmcp 4 4 bottom
-    set ycp [gy $xmcp bottom]
-    via $x_ca $ycp 1 3
-    vwire metal3 $x_ca $t_ca $ycp
-    via $x_cb $ycp 1 3
-    vwire metal3 $x_cb $t_cb $ycp
-    set ycmo 132.0
-    bar $xmcp $ycmo 2 $x_cmo [sx $xmcp 2]
-    via $x_cmo $ycmo 2 4
-    vwire metal3 $x_cmo $t_cmo $ycmo
-    hwire metal4 $ycmo $x_cmo [expr {$width - 0.5}]
-    via [expr {$width - 0.5}] $ycmo 3 4
-    dict set pins cmo [pin cmo metal3 [expr {$width - 1}] [expr {$ycmo - 0.5}] $width [expr {$ycmo + 0.5}]]
-
-    # second-stage drains
-    bar $xm5 127.3 {0 4 8} [sx $xm5 0] $x_outp
-    via $x_outp 127.3 2 3
-    bar $xm5 125.8 {2 6} [sx $xm5 2] $x_outn
-    via $x_outn 125.8 2 3
-
-    # output trunks and pins
-    vwire metal3 $x_outp $t1 127.3
-    vwire metal3 $x_outn $t2 125.8
-    hwire metal3 60.0 $x_outp [expr {$width - 0.2}]
-    dict set pins outp [pin outp metal3 [expr {$width - 1}] 59.5 $width 60.5]
-    via $x_outn 70.0 3 4
-    hwire metal4 70.0 $x_outn [expr {$width - 0.5}]
-    via [expr {$width - 0.5}] 70.0 3 4
-    dict set pins outn [pin outn metal3 [expr {$width - 1}] 69.5 $width 70.5]
+    vwire metal2 $x_cms $t3 $ycms
 
     select clear
     return $pins
@@ -776,96 +717,95 @@ proc draw_resistors {} {
 proc draw_capacitors {} {
     set columns 4
     set rows 6
-    set channel 7.2
-    set gap 2.0
-    set bus 2.0
-    set tap 1.5
-    set west 4.7
-    set south 6.5
-    set cfptrack {-3.7 -2.7}
-    set cfntrack {-2.2 -1.2}
-    set outptrack {0.5 1.5}
-    set outntrack {2.0 3.0}
+    set gap 1.2
+    set south 4.5
+    set spread 4.0
+    set outn {0 1.5}
+    set outp {1.8 3.3}
 
     load integ1_cap
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set params w 28.35
     dict set params l 28.35
-    set name unit_0_0
-    box values [um $west] [um $south] [um $west] [um $south]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    box values [um 0] [um $south] [um 0] [um $south]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_0_0 {*}$params
 
     # unit geometry read back from the generated cell
-    select cell $name
+    select cell unit_0_0
     lassign [extent] uxlo uylo uxhi uyhi
     set width [expr {$uxhi - $uxlo}]
     set height [expr {$uyhi - $uylo}]
-    set child [instance list celldef $name]
+    set child [instance list celldef unit_0_0]
     load $child
     select top cell
     set local [extent]
     lassign $local lxlo lylo lxhi lyhi
-    set topplate [layer_extent mimcapcontact {*}$local]
-    set plate [layer_extent mimcap {*}$local]
-    set strip [layer_extent metal4 [expr {[lindex $plate 2] + 0.05}] $lylo $lxhi $lyhi]
+    lassign [layer_extent mimcapcontact {*}$local] txlo tylo txhi tyhi
+    lassign [layer_extent mimcap {*}$local] - - pxhi
     load integ1_cap
-    set topedge [expr {[lindex $topplate 0] - $lxlo}]
-    set stripedge [expr {[lindex $strip 0] - $lxlo}]
+    set center [expr {($txlo + $txhi) / 2 - $lxlo}]
+    set plate [list [expr {$tylo - $lylo}] [expr {$tyhi - $lylo}]]
+    set edge [expr {$pxhi - $lxlo}]
 
-    # checkerboard, cfp/outp where row plus column is even
-    set pitchx [expr {$width + $channel}]
+    # every column carries a metal5 track over the top plates and a metal2
+    # track under the bottom plates for each capacitor. via2 must keep 0.1 um
+    # off the mim layer, so the metal2 tracks run under the plate's east margin.
+    # odd columns swap the tracks so that both capacitors see the same couplings.
+    set pitchx [expr {$width + $gap}]
     set pitchy [expr {$height + $gap}]
+    set top [expr {$south + $rows * $pitchy - $gap}]
+    set cfn [list [expr {$top + 0.5}] [expr {$top + 2.1}]]
+    set cfp [list [expr {$top + 2.5}] [expr {$top + 4.1}]]
+    set buses [dict create p [list $cfp $outp 3] n [list $cfn $outn 4]]
+    set span [expr {[lindex $plate 1] - [lindex $plate 0] - 3.0}]
+    set tracks {p {} n {}}
     for {set c 0} {$c < $columns} {incr c} {
+        set xlo [expr {$c * $pitchx}]
+        set order [expr {$c % 2 == 0 ? {p n} : {n p}}]
+        foreach side $order \
+            upper [list [expr {$xlo + $center - $spread}] [expr {$xlo + $center + $spread}]] \
+            lower [list [expr {$xlo + $edge + 0.3}] [expr {$xlo + $edge + 1.0}]] {
+            dict lappend tracks $side [list $upper $lower]
+            lassign [dict get $buses $side] high low level
+            set yhigh [expr {([lindex $high 0] + [lindex $high 1]) / 2}]
+            set ylow [expr {([lindex $low 0] + [lindex $low 1]) / 2}]
+            rect metal5 [expr {$upper - 1.0}] [expr {$south + 0.5}] [expr {$upper + 1.0}] [expr {$yhigh + 0.8}]
+            pad via4 $upper $yhigh 0.59
+            vwire metal2 $lower $ylow [expr {$top - 0.5}]
+            via $lower $ylow 2 $level
+        }
+
+        # checkerboard, cfp/outp where row plus column is even
         for {set r 0} {$r < $rows} {incr r} {
-            set xlo [expr {$west + $c * $pitchx}]
             set ylo [expr {$south + $r * $pitchy}]
-            set xhi [expr {$xlo + $width}]
-            set yc [expr {$ylo + $height / 2}]
             if {$c > 0 || $r > 0} {
                 box values [um $xlo] [um $ylo] [um $xlo] [um $ylo]
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_${c}_$r {*}$params
             }
-
-            # top plate west to its channel, bottom plate east
-            set ytap [list [expr {$yc - $tap}] [expr {$yc + $tap}]]
-            if {($r + $c) % 2 == 0} {
-                rect metal4 [expr {$xlo + [lindex $cfptrack 0]}] [lindex $ytap 0] [expr {$xlo + $topedge + 0.5}] [lindex $ytap 1]
-                rect metal3 [expr {$xhi - 0.5}] [lindex $ytap 0] [expr {$xhi + [lindex $outptrack 1]}] [lindex $ytap 1]
-            } else {
-                rect metal4 [expr {$xlo + [lindex $cfntrack 0]}] [lindex $ytap 0] [expr {$xlo + $topedge + 0.5}] [lindex $ytap 1]
-                rect via3 [expr {$xlo + [lindex $cfntrack 0] + 0.2}] [expr {$yc - $tap + 0.2}] [expr {$xlo + [lindex $cfntrack 1] - 0.2}] [expr {$yc + $tap - 0.2}]
-                rect metal4 [expr {$xlo + $stripedge}] [lindex $ytap 0] [expr {$xhi + [lindex $outntrack 1]}] [lindex $ytap 1]
+            set side [expr {($r + $c) % 2 == 0 ? "p" : "n"}]
+            lassign [lindex [dict get $tracks $side] end] upper lower
+            for {set k 0} {$k < 5} {incr k} {
+                pad via4 $upper [expr {$ylo + [lindex $plate 0] + 1.5 + $k * $span / 4}] 0.59
+                pad via2 $lower [expr {$ylo + 2.0 + $k * ($height - 4.0) / 4}] 0.14
             }
         }
     }
 
-    # channel verticals, cfp metal4 and cfn metal3 west of each column,
-    # outp metal3 and outn metal4 east of it, so no tap crosses its own layer
-    set bottom $south
-    set top [expr {$bottom + $rows * $pitchy - $gap}]
-    set cfn [list [expr {$top + 1.5}] [expr {$top + 1.5 + $bus}]]
-    set cfp [list [expr {$top + 2.5 + $bus}] [expr {$top + 2.5 + 2 * $bus}]]
-    set outp [list [expr {$bottom - 1.5 - $bus}] [expr {$bottom - 1.5}]]
-    set outn [list [expr {$bottom - 2.5 - 2 * $bus}] [expr {$bottom - 2.5 - $bus}]]
-    for {set c 0} {$c < $columns} {incr c} {
-        set xlo [expr {$west + $c * $pitchx}]
-        set xhi [expr {$xlo + $width}]
-        rect metal4 [expr {$xlo + [lindex $cfptrack 0]}] $bottom [expr {$xlo + [lindex $cfptrack 1]}] [lindex $cfp 1]
-        rect metal3 [expr {$xlo + [lindex $cfntrack 0]}] $bottom [expr {$xlo + [lindex $cfntrack 1]}] [lindex $cfn 1]
-        rect metal3 [expr {$xhi + [lindex $outptrack 0]}] [lindex $outp 0] [expr {$xhi + [lindex $outptrack 1]}] $top
-        rect metal4 [expr {$xhi + [lindex $outntrack 0]}] [lindex $outn 0] [expr {$xhi + [lindex $outntrack 1]}] $top
+    # north and south buses
+    foreach side {p n} lowlayer {metal3 metal4} {
+        lassign [dict get $buses $side] high low
+        lassign [lindex [dict get $tracks $side] end] upper lower
+        rect metal4 0 [lindex $high 0] [expr {$upper + 0.8}] [lindex $high 1]
+        rect $lowlayer 0 [lindex $low 0] [expr {$lower + 0.25}] [lindex $low 1]
     }
 
-    # buses and pins on the west edge
-    rect metal3 0 [lindex $cfn 0] [expr {$xlo + [lindex $cfntrack 1]}] [lindex $cfn 1]
-    rect metal4 0 [lindex $cfp 0] [expr {$xlo + [lindex $cfptrack 1]}] [lindex $cfp 1]
-    rect metal3 0 [lindex $outp 0] [expr {$xhi + [lindex $outptrack 1]}] [lindex $outp 1]
-    rect metal4 0 [lindex $outn 0] [expr {$xhi + [lindex $outntrack 1]}] [lindex $outn 1]
+    # pins on the west edge
+    via 1.0 [expr {[lindex $cfn 1] - 0.45}] 3 4
     set pins {}
-    dict set pins cfp [pin cfp metal4 0 [lindex $cfp 0] $bus [lindex $cfp 1]]
-    dict set pins cfn [pin cfn metal3 0 [lindex $cfn 0] $bus [lindex $cfn 1]]
-    dict set pins outp [pin outp metal3 0 [lindex $outp 0] $bus [lindex $outp 1]]
-    dict set pins outn [pin outn metal4 0 [lindex $outn 0] $bus [lindex $outn 1]]
+    dict set pins cfp [pin cfp metal4 0 [lindex $cfp 0] 2.0 [lindex $cfp 1]]
+    dict set pins cfn [pin cfn metal3 0 [expr {$top + 1.2}] 2.0 [lindex $cfn 1]]
+    dict set pins outp [pin outp metal3 0 {*}[linsert $outp 1 2.0]]
+    dict set pins outn [pin outn metal4 0 {*}[linsert $outn 1 2.0]]
     return $pins
 }
 
@@ -883,89 +823,65 @@ proc shift {pin dx} {
     return [list $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
 }
 
+# square pin pad around a point on a routed net
+proc spot {point} {
+    lassign $point layer x y
+    set half [expr {$layer eq "metal2" ? 0.2 : 0.25}]
+    return [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
 proc draw_integ1 {} {
     set res [draw_resistors]
+    select top cell
+    lassign [extent] - - res_east res_top
     set cap [draw_capacitors]
-    set ota [draw_ota]
+    select top cell
+    lassign [extent] cap_west cap_south
+    set ota [draw_ota $res_east $res_top]
+    select top cell
+    set ota_box [extent]
 
+    # resistors west, amplifier over and beside them, capacitors east
     load integ1
     box values 0 0 0 0
-    set column 1.0
-    set pitch 2.0
-    set gap 2.5
-
-    # resistors west, amplifier in the middle, capacitors east
-    lassign [put integ1_res xres 0 0] - - res_east
-    set west_columns 5
-    set ota_x [expr {$res_east + 2 * $gap + ($west_columns - 1) * $pitch}]
-    lassign [put integ1_ota xota $ota_x 0] - - ota_east
-    set east_columns 3
-    set cap_x [expr {$ota_east + 2 * $gap + ($east_columns - 1) * $pitch}]
-    lassign [put integ1_cap xcap $cap_x 0] - - - top
-    set h [expr {$column / 2.0}]
+    put integ1_res xres 0 0
+    lassign [put integ1_ota xota {*}[lrange $ota_box 0 1]] - - ota_east
+    set cap_x [expr {$ota_east + 1.0}]
+    put integ1_cap xcap $cap_x $cap_south
+    set dx [expr {$cap_x - $cap_west}]
     set ports {}
-
-    # input ports on the resistor pins
-    foreach name {vinp vinn dacp dacn} {
+    foreach name {vinp vinn dacp dacn vgp vgn} {
         dict set ports $name [dict get $res $name]
     }
 
-    # west channel, the column that reaches highest lies farthest west so no branch crosses one
-    set x [expr {$res_east + $gap}]
-    foreach {net ota_pin} {vgn inp vgp inn ib ib cmi cmi vcm vcm} {
-        lassign [shift [dict get $ota $ota_pin] $ota_x] - - ylo xhi yhi
-        rect metal3 [expr {$x - $h}] 0 [expr {$x + $h}] $yhi
-        rect metal3 [expr {$x - $h}] $ylo $xhi $yhi
-        if {$net in {vgn vgp}} {
-            lassign [dict get $res $net] - xlo ylo - yhi
-            rect metal2 $xlo $ylo [expr {$x + $h}] $yhi
-            via $x [expr {($ylo + $yhi) / 2.0}] 2 3
-        }
-        dict set ports $net [list metal3 [expr {$x - $h}] 0 [expr {$x + $h}] 1.0]
-        set x [expr {$x + $pitch}]
+    # virtual grounds into the quad gates, crossed as in the schematic
+    foreach {net gate} {vgn inp vgp inn} {
+        lassign [dict get $res $net] - - ylo xhi yhi
+        lassign [dict get $ota $gate] - x y
+        rect metal2 $xhi $ylo [expr {$x + 0.2}] $yhi
+        vwire metal2 $x $y [expr {($ylo + $yhi) / 2.0}]
     }
 
-    # one vss strap under the west channel
-    rect metal2 [expr {$res_east - 1.0}] 0 [expr {$ota_x - 0.5}] 1.0
-    rect metal1 [expr {$res_east + 0.5}] 0 [expr {$ota_x + 1.0}] 1.6
-    rect via1 [expr {$res_east + 0.8}] 0.2 [expr {$ota_x - 0.8}] 0.8
-    lassign [dict get $res vss] layer xlo ylo - yhi
-    dict set ports vss [list $layer [expr {$xlo + 10.0}] $ylo [expr {$xlo + 20.0}] $yhi]
+    # outputs along the bottom into the capacitor pins
+    lassign [dict get $ota outp] - x
+    lassign [shift [dict get $cap outp] $dx] layer x1 y1
+    rect $layer [expr {$x - 0.2}] $y1 $x1 [lindex [dict get $cap outp] 4]
+    dict set ports outp [list $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [lindex [dict get $cap outp] 4]]
+    lassign [dict get $ota outn] - x
+    lassign [shift [dict get $cap outn] $dx] layer x1 y1 - y2
+    via $x [expr {($y1 + $y2) / 2.0}] 3 4
+    rect $layer [expr {$x - 0.25}] $y1 $x1 $y2
+    dict set ports outn [list $layer [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2]
 
-    # east channel: outp on metal3, outn down on metal4, cmo up to the top edge
-    set x_outp [expr {$ota_east + $gap}]
-    set x_outn [expr {$x_outp + $pitch}]
-    set x_cmo [expr {$x_outn + $pitch}]
-    lassign [shift [dict get $ota outp] $ota_x] - xlo ylo - yhi
-    rect metal3 $xlo $ylo [expr {$x_outp + $h}] $yhi
-    rect metal3 [expr {$x_outp - $h}] 0 [expr {$x_outp + $h}] $yhi
-    lassign [shift [dict get $cap outp] $cap_x] - - ylo xhi yhi
-    rect metal3 [expr {$x_outp - $h}] $ylo $xhi $yhi
-    dict set ports outp [list metal3 [expr {$x_outp - $h}] 0 [expr {$x_outp + $h}] 1.0]
-
-    lassign [shift [dict get $ota outn] $ota_x] - xlo ylo - yhi
-    rect metal3 $xlo $ylo [expr {$x_outn + $h}] $yhi
-    via $x_outn [expr {($ylo + $yhi) / 2.0}] 3 4
-    rect metal4 [expr {$x_outn - $h}] 0 [expr {$x_outn + $h}] $yhi
-    lassign [shift [dict get $cap outn] $cap_x] - - ylo xhi yhi
-    rect metal4 [expr {$x_outn - $h}] $ylo $xhi $yhi
-    dict set ports outn [list metal4 [expr {$x_outn - $h}] 0 [expr {$x_outn + $h}] 1.0]
-
-    lassign [shift [dict get $ota cmo] $ota_x] - xlo ylo - yhi
-    rect metal3 $xlo $ylo [expr {$x_cmo + $h}] $yhi
-    rect metal3 [expr {$x_cmo - $h}] $ylo [expr {$x_cmo + $h}] $top
-    dict set ports cmo [list metal3 [expr {$x_cmo - $h}] [expr {$top - 1.0}] [expr {$x_cmo + $h}] $top]
-
-    # feedback plates up to the top edge, joined to the virtual grounds one level up
-    dict set ports cfp [shift [dict get $cap cfp] $cap_x]
-    lassign [shift [dict get $cap cfn] $cap_x] - xlo ylo xhi
-    dict set ports cfn [list metal3 $xlo $ylo $xhi $top]
-
-    # vdd strap from the amplifier's rail to the top edge
-    set x_vdd [expr {$ota_x + ($ota_east - $ota_x) / 2.0}]
-    lassign [shift [dict get $ota vdd] $ota_x] - - ylo
-    rect metal1 [expr {$x_vdd - 5.0}] $ylo [expr {$x_vdd + 5.0}] $top
-    dict set ports vdd [list metal1 [expr {$x_vdd - 5.0}] [expr {$top - 1.0}] [expr {$x_vdd + 5.0}] $top]
+    foreach name {cfp cfn} {
+        dict set ports $name [shift [dict get $cap $name] $dx]
+    }
+    foreach name {cmo cmi vcm ib} {
+        dict set ports $name [spot [dict get $ota $name]]
+    }
+    foreach name {vdd vss} {
+        dict set ports $name [dict get $ota $name]
+    }
 
     # ports in the schematic's order
     set pins {}
