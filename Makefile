@@ -6,7 +6,7 @@ SIM_OUT := build/sim
 COSIM := build/cosim/sinc3.vvp
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,sf,fs
 
-.PHONY: all synth model cosim modulator layout test check signoff tone duty levels plots density crossings clean
+.PHONY: all synth model cosim modulator layout test check signoff tone duty levels plots density crossings cost clean
 
 all: synth model cosim layout modulator
 
@@ -93,6 +93,16 @@ density: layout model cosim
 # outside CI: each block's shortest bench at the crossings of the ranges
 crossings: layout cosim
 	signoff sim bench/crossings.toml comparator ota1_ac ota2_ac startup_rail modulator_deck --corner $(CROSSINGS) --samples 0 --out $(SIM_OUT)/crossings
+
+# outside CI: the CPU time of one 520-cycle modulator run at tt, from
+# ngspice's rusage after the transient
+cost: layout cosim
+	mkdir -p build/cost
+	sed 's/^tran 2n \$$&tstop 0 20n$$/&\nrusage all/' bench/modulator.spice > build/cost/modulator.spice
+	grep -q '^rusage all' build/cost/modulator.spice
+	rm -rf $(SIM_OUT)/cost
+	signoff sim bench/cost.toml cost --corner tt --samples 0 --at vin=0.5 --out $(SIM_OUT)/cost
+	grep -hE 'Transient timepoints|Total analysis time|Transient load time' $(SIM_OUT)/cost/spec/cost/*/run.log
 
 clean:
 	rm -rf build
