@@ -74,7 +74,8 @@ Operating conditions
    * - clock
      - 1.024 MHz, 48 to 52 % duty cycle, 1 ns edges
    * - bit load
-     - one flip-flop input of the kit's standard cells
+     - one gate input of the kit's standard cells (sky130_fd_sc_hd__inv_1,
+       2.3 fF in the Liberty views)
 
 The bit density follows (1 + Vin/Vref)/2, and the settled decimator word
 follows (Vin/Vref) 32768.
@@ -261,14 +262,19 @@ Layout
 ------
 
 integ1 is drawn by layout/integ1.tcl from the kit's Magic device generators:
-the resistor array on the west, OTA1 in the middle and C1 on the east. OTA1's
-input pair is a common-centroid quad with dummies and a guard ring, its loads
-and output stage are interdigitated, and its current sources are a row of
-unit devices. The 32 Rin and Rdac units share one row, interleaved so that the
+the resistor array on the west, OTA1 beside and above it, and C1 on the east.
+OTA1's input pair is one row A B B A of full-height fingers with end dummies
+in its own tap ring, so both sides share a centroid. Its loads, second stage
+and second-stage sinks are interdigitated, the sinks with end dummies, and
+its current sources are a row of unit devices. Large devices are drawn with
+as few fingers as their matching allows, and the block extracts as 37 MOS
+instances. The 32 Rin and Rdac units share one row, interleaved so that the
 four legs share a centroid, with two dummy bars at each end. C1's 24 units
-form a 4 by 6 checkerboard with the top plates on the virtual ground. The
-cell measures 406.6 by 195.5 um (79,492 um2, from ``signoff run
-signoff/integ1.toml``).
+form a 4 by 6 checkerboard with the top plates on the virtual ground, wired
+on metal5 over the units and metal2 under them. The cell measures 290.2 by
+187.1 um (54,302 um2, from ``signoff run signoff/integ1.toml``). cmo, cmi,
+vcm and ib are labelled on pads inside the block, the other ports on the
+edges of the arrays.
 
 .. image:: integ1_layout.png
    :width: 600
@@ -519,19 +525,19 @@ clock's high time, which the model steps in 24 and 26 fiftieths of a period.
      - 48 %, -20 / 85 C
      - 52 %, -20 / 85 C
    * - tt
-     - 80.88 / 79.75
-     - 81.05 / 79.71
+     - 80.28 / 79.76
+     - 81.23 / 79.65
    * - ss_cold
-     - 79.27 / 78.50
-     - 79.26 / 79.13
+     - 79.68 / 77.97
+     - 78.87 / 78.85
    * - ff_hot
-     - 79.65 / 80.05
-     - 78.79 / 77.71
+     - 80.22 / 80.69
+     - 78.15 / 78.56
 
-The worst is 77.71 dB at ff_hot, 85 C and 52 %, under 78 dB. The model now
-carries the summing node's share of OTA1's virtual ground, which is largest
-at ff_hot and 85 C, and a longer high time adds loop delay there.
-``signoff/pending`` lists it as ``duty-cycle``.
+The worst is 77.97 dB at ss_cold, 85 C and 48 %, under 78 dB.
+``signoff/pending`` lists it as ``duty-cycle``. At ff_hot, 85 C and 52 % the
+figure was 77.71 dB before OTA1's first-stage loads were given their
+headroom.
 
 Density against DC input
 ------------------------
@@ -553,59 +559,59 @@ share of ones over cycles 100 to 500.
      - 0.05
      - 0.05000
      - 0.05
-     - 105.1 / 104.9
-     - 581 / 559
+     - 104.7 / 104.6
+     - 577 / 564
    * - -0.6
      - 0.2
      - 0.20002
      - 0.2
-     - 95.1 / 94.2
-     - 236 / 234
+     - 93.7 / 94.3
+     - 242 / 233
    * - -0.3
      - 0.35
      - 0.35003
      - 0.35
-     - 89.6 / 88.0
-     - 111 / 107
+     - 88.6 / 86.0
+     - 110 / 117
    * - 0
      - 0.5
-     - 0.50002
+     - 0.50004
      - 0.5
-     - 107.7 / 54.6
-     - 42.5 / 17.7
+     - 79.2 / 98.8
+     - 50.8 / 44.9
    * - +0.3
      - 0.65
      - 0.65003
      - 0.65
-     - 90.4 / 87.8
-     - 109 / 121
+     - 89.0 / 87.8
+     - 110 / 112
    * - +0.6
      - 0.8
-     - 0.79752
+     - 0.80001
      - 0.8
-     - 93.6 / 94.3
-     - 239 / 238
+     - 92.9 / 93.5
+     - 240 / 245
    * - +0.9
      - 0.95
-     - 0.94750
+     - 0.95000
      - 0.95
-     - 106.6 / 105.4
-     - 561 / 575
+     - 105.4 / 105.0
+     - 565 / 567
 
 Over 400 decisions the density moves in steps of 0.0025. The 1 kOhm source
 lowers the input's gain by about 0.4 % against the DAC path, so each input
 acts slightly smaller than its value (+0.5 V as 0.498 V, with 299.6 ones
 expected in 400), and a run reads one count either side depending on where
-the rare extra decision falls (+0.6 V and +0.9 V here). At 0 V the two
-settle into different idle patterns, see below. The agreement rows are held
+the rare extra decision falls. At 0 V the two settle into different idle
+patterns, see below. The table is from the redrawn integ1. The agreement rows are held
 at +-0.5 V only, where the gaps are those of the results table.
 
 Idle pattern at 0 V
 -------------------
 
 At zero input the loop has several limit cycles, and its start selects one.
-From power-up at tt, 1.8 V and 27 C the whole modulator (integ1 extracted,
-the other blocks as schematics, bench/idle.toml) settles within about 25
+From power-up at tt, 1.8 V and 27 C the whole modulator (integ1 extracted
+before its redraw, the other blocks as schematics, bench/idle.toml) settles within about 25
 clocks into the six-clock cycle 001011, which slips now and then. Started at
 rest, the model holds 1010. Started from the transistors' x1, x2 and decision
 at clock 100 (bench/idle_starts.py, tt block parameters, no injected noise),
@@ -631,7 +637,10 @@ it enters 001011 too and follows the transistors' decisions for 40 clocks.
      - 106.6
      - 42.2
 
-Both patterns have a density of exactly one half. Pure, they put their lines
+On the redrawn integ1 the density sweep's run at 0 V reads x1 and x2 rms of
+79.2 and 50.8 mV, so the transistors settle into another of the cycles
+there. The idle bench was not rerun. Both patterns have a density of exactly
+one half. Pure, they put their lines
 at fs/2 and at fs/6 (170.7 kHz) and its harmonics, outside the 4 kHz band.
 What the slips put in band was not measured.
 
@@ -640,7 +649,8 @@ Model against the transistor tone record
 
 ``make tone CORNER=...`` runs the whole modulator on a -6 dBFS tone at bin 9
 of 8192 clocks after 200 to settle (Hann window, noise from bin 2 to bin 32,
-reltol 1e-4, 20 ns step limit), with integ1 extracted, and the model without
+reltol 1e-4, 20 ns step limit), with integ1 extracted (the records below
+are from integ1 before its redraw and were not rerun), and the model without
 injected noise on the same record at 16 evenly spaced tone phases. One short
 record moves by several dB with the phase, so a transistor record is
 consistent with the model when it lies inside the model's range.

@@ -579,3 +579,257 @@ message. At tt and +0.5 V the first run gave density 0.750021, x1 and x2 rms
 90.18 and 191.33 mV, density gap 2.1e-5, x1 gap 2.59 % and x2 gap 0.17 %,
 and two mismatch samples printed no gaps (``signoff sim`` of the modulator
 bench, before the summer change).
+
+OTA1 first-stage loads
+----------------------
+
+The loads xm3a and xm3b (30/14) sat 35 mV beyond their saturation voltage at
+ff_hot and 85 C (|vds| 0.387 V against vdsat 0.351 V, output conductance
+1.73 uS against 0.14 uS at tt). Their drain-source voltage is the second
+stage's source-gate voltage, which is lowest there, and their saturation
+voltage grows with temperature. Sizes were compared on the schematic OTA1 in
+the noise bench's follower at every corner and both temperature ends, with
+an operating-point and .noise sweep that is not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loads (second stage)
+     - Margin at ff_hot, 85 C
+     - Output conductance there
+     - Density at 1 kHz, 85 C
+   * - 30/14 (40/1), before
+     - 35.5 mV
+     - 1.73 uS
+     - 75.6 nV/rtHz
+   * - 30/7 (40/1)
+     - 122.5 mV
+     - 0.66 uS
+     - 76.1 nV/rtHz
+   * - 60/14 (40/1)
+     - 122.5 mV
+     - 0.58 uS
+     - 75.7 nV/rtHz
+   * - 48/8 (40/1)
+     - 157.2 mV
+     - 0.41 uS
+     - 76.0 nV/rtHz
+   * - 30/14 (20/1)
+     - 108.9 mV
+     - 0.59 uS
+     - 75.7 nV/rtHz
+
+The loads' share of the input noise is small at every size tried, so the
+density hardly moves. A narrower second stage raises the loads' drain-source
+voltage but takes a fifth off its transconductance, which the phase margin
+needs. The loads are now 50/8 (400 um2 each, W/L 6.25) and the bias diode
+17.15/8, in the same ratio as before. ``signoff sim signoff/redsig.toml
+ota1_ac --schematic`` at every corner and both ends gives a smallest margin
+of 160.5 mV (ff_hot, 85 C), in-band noise of at most 14.1 uV and at most
+76.8 nV/rtHz at 1 kHz (ss_cold, 85 C), and a phase margin of at least
+68.7 degrees. The model at ss_cold and 85 C on the schematic read 79.27 dB
+(``signoff sim signoff/redsig.toml model --corner ss_cold --at temp=85
+--schematic``) before the redraw was laid out.
+
+The margin is read on the bench's schematic OTA1 (the one held for its own
+noise), because the extracted devices are renumbered and a probe of one
+would void the bench. The bench prints the extracted loads' drain-source
+voltage beside it as a node voltage (load_vds_mv).
+
+Operating points of the loop-gain benches
+-----------------------------------------
+
+At ss_cold and -20 C every analysis of ota1_ac failed dynamic gmin, true gmin
+and source stepping, and ngspice took the operating point from a transient.
+That point had not settled: the virtual grounds sat at 0.9246 V with the
+inputs at 0.9 V and no path to supply the current through Rin, integ2's
+virtual ground at 1.078 V, and the noise OTA's follower railed behind its
+1 F capacitor. At ff_hot and -20 C every analysis needed true gmin stepping.
+Newton converged directly once it started near the answer, so both benches
+now set nodesets on the OTA outputs and virtual grounds (0.9 V), the first
+stages' outputs (vdd - 0.62 V), the mirror gates from the bias blocks
+(0.6 V) and the held clock's buffer in the comparator (ck low, ckb at vdd).
+Without the clock buffer, ff_hot at -20 C still needed gmin stepping on the
+schematic. Without the mirror gates, tt at 85 C needed it on the redrawn
+integ1, and gmin stepping then left the comparator's master latch at its
+metastable point (m1, m2 and m3 all at 0.875 V), which only loads the OTAs
+in these benches. The logs of ota1_ac and ota2_ac at tt, ss_cold and ff_hot
+at -20 C and 85 C were read for stepping and transient operating points, 12
+runs on the schematic (``--schematic``) and 12 with integ1 extracted: none
+remains.
+
+Redrawn integ1
+--------------
+
+integ1 is redrawn with as few fingers as its matching allows. The count is
+that of the MOS lines in the netlist that ``signoff extract
+signoff/integ1.toml integ1`` writes, which is what every bench simulates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Drawn as
+     - Instances
+   * - input pair xm1a1, xm1a2, xm1b1, xm1b2
+     - one row A B B A of 135/1.5 fingers, one end dummy each side, own tap
+       ring
+     - 6
+   * - second-stage sinks xm6a, xm6b
+     - two 64/8 fingers a side, A B and B A halves around a tap column, end
+       dummies
+     - 6
+   * - loads xm3a, xm3b
+     - two 25/8 fingers a side, A B B A
+     - 4
+   * - second stage xm5a, xm5b
+     - two 20/1 fingers a side, A B B A
+     - 4
+   * - xmt1 to xmt4, xmb, xmnb, xmct, xmpb
+     - one unit finger each, side by side
+     - 8
+   * - CMFB devices xmtc1, xmtc2, xmcd, xmc1, xmc2, xmca, xmcb, xmcm1, xmcm2
+     - one finger each, in three multi-finger cells
+     - 9
+   * - in all (87 before)
+     -
+     - 37
+
+The full-height fingers of the pair span the whole row, so each side's
+centroid coincides in both directions. xm6 is split around a tap column
+because 64 um fingers in one diffusion put their middles more than 15 um from
+a tap (latch-up rule LU.2). xmct sits one row above the other ib units,
+about 18 um away, because the column holds three unit cells in a row.
+
+C1's units now sit 1.2 um apart. Each column carries one metal5 track a
+capacitor over the top plates and one metal2 track a capacitor under the
+bottom plates, and odd columns swap the two tracks. The array went from
+150.1 x 195.5 um to 124.4 x 187.1 um. Its plates' couplings changed as below
+(``signoff extract``, before and after, on the earlier amplifier):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Before, fF
+     - After, fF
+   * - cfp to cfn
+     - 65.7
+     - 251.2
+   * - outp to outn
+     - 126.5
+     - 203.9
+   * - cfp to outn, cfn to outp
+     - 51.6, 29.0
+     - 16.1, 15.8
+   * - total on cfp, cfn
+     - 1007, 1019
+     - 1147, 1146
+
+The cell measures 290.23 x 187.1 um, 54,302 um2 (79,492 before), from
+``make layout``, with DRC, LVS and extraction passing. It stays above the
+50,000 um2 aimed at because its devices alone take about 49,000 um2 (C1
+about 23,300, the Rin and Rdac array about 11,300 and the amplifier about
+12,600), and the three columns west of C1 are 153, 139 and 134 um tall
+against C1's 187 um. Getting closer would need the Miller capacitors stacked
+over the transistors. cmo, cmi, vcm and ib are labelled on pads inside the
+block rather than on its edge.
+
+Failures met while drawing:
+
+- Dummies that shared a diffusion stripe with the pair tied that stripe to a
+  drain, so LVS kept them as devices. The dummies are separate diffusions
+  with every terminal on the ring.
+- The left dummies' metal2 tie missed one stripe and left a diffusion
+  floating, which LVS read as 14 nfets against 12.
+- A via on ib lay 0.3 um from a Miller capacitor's bottom plate (capm.2b_a
+  in KLayout, 1.2 um) and the cms route on metal3 ran within 1.34 um of a
+  sense capacitor's plate (capm.11 in Magic). The via moved into the bias
+  row and the route onto the plate's metal4 strip.
+- ca, cb and cmo leave and arrive in different orders, so one of them must
+  change layer. cmo runs on metal2.
+
+With integ1 extracted, ota1_ac now gives a smallest unity-gain frequency of
+5.03 MHz (ss_cold, 85 C, 5.16 MHz before) and a smallest phase margin of
+60.5 degrees (ff_hot, 85 C, 63.3 degrees before), from ``signoff sim
+signoff/redsig.toml ota1_ac --corner tt,ss_cold,ff_hot``. The planted
+layout fault (res_chain_link_missing) was regenerated against the new script
+and still fails LVS (``signoff run signoff/integ1.toml --only faults``).
+
+Run costs
+---------
+
+One 520-cycle run of the modulator deck at tt and Vin = +0.5 V, with
+``rusage all`` after the transient (``make cost``, whose recipe was run by
+hand in the older copies), from a git worktree of each step's commit. The
+three ran at once on this machine's 8 cores with nothing else heavy running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (commit)
+     - MOS instances in the run
+     - Timepoints
+     - Analysis time, s
+     - Device evaluation, s
+     - Ratio
+   * - before ("CI time of the run on the final docs commit")
+     - 204
+     - 141,473
+     - 249.5
+     - 172.2
+     - 1
+   * - bit load an inverter input ("Bit load: one kit inverter input")
+     - 182
+     - 138,387
+     - 209.6
+     - 143.1
+     - 0.84
+   * - integ1 redrawn, loads 50/8 ("Loop-gain benches: nodesets on the bias
+       block's mirror gates too")
+     - 132
+     - 139,428
+     - 153.9
+     - 103.3
+     - 0.62
+
+The cost follows the MOS count (0.65 of it after both steps), and the
+timepoints hardly move. The flip-flop cost 16 % of a run here, less than the
+third measured at the review with an ideal capacitor in its place. Half of
+the first run's cost would need about 100 MOS instances in the run, and the
+comparator (51), OTA2 (25) and the bias block (13) are still schematics.
+The density, x1 and x2 rms, power and word of the three runs were 0.74752,
+91.1 mV, 181.3 mV, 158.5 uW and 32 LSB before, the same with the inverter
+(x2 rms 182.3 mV), and 0.75002, 93.0 mV, 188.7 mV, 159.3 uW and 34 LSB after
+the redraw. The loads were changed in the schematic together with the
+redraw, so no run stands between those two steps.
+
+Clock duty cycle after the redraw
+---------------------------------
+
+``make duty`` on the redrawn integ1 (model, injected noise, the lowest of
+four tone phases, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 48 %, -20 / 85 C
+     - 52 %, -20 / 85 C
+   * - tt
+     - 80.28 / 79.76
+     - 81.23 / 79.65
+   * - ss_cold
+     - 79.68 / 77.97
+     - 78.87 / 78.85
+   * - ff_hot
+     - 80.22 / 80.69
+     - 78.15 / 78.56
+
+ff_hot at 85 C and 52 %, 77.71 dB before, now reads 78.56 dB, because the
+loads' headroom halved OTA1's leak there (the model bench's leak1 and
+sum_leak1 went from 620 and 216 to 293 and 102 per second). ss_cold at 85 C
+and 48 % fell from 78.50 to 77.97 dB, 0.03 dB under 78 dB, where the leaks
+hardly moved (137 and 44 before, 132 and 42 now) and the model's four phases
+spread by about half a dB. ``duty-cycle`` stays
+in signoff/pending with that figure.

@@ -8,7 +8,9 @@ simulation. A second reading of the plan added the noise case R1, and a
 review of the first cut, with its benches run at crossings outside the locked
 corners and the kit's Magic generators tried, added R2 to R10, R9 from the
 plan for the model. A third round, on the signed-off design and the plan to
-draw every block, added R11 to R18. The table
+draw every block, added R11 to R18, and a fourth, on the model held against
+the transistors and the plan for the third-order mode, added R19 to R26. The
+table
 keeps each failing case, the fix taken and the test or run that covers it.
 Where the covering part is not built yet, its row in ``signoff/pending`` says
 so.
@@ -279,3 +281,66 @@ so.
        row runs at tt, and CI is timed after the drawing and after the
        macro.
      - planned with the integ1 redraw; ``ci-time`` in ``signoff/pending``
+   * - R19
+     - OTA1's first-stage loads sat 32 mV beyond their saturation voltage at
+       ff_hot and 85 C, with thirteen times their typical output
+       conductance, so the summing node's current moved the virtual ground.
+     - serious
+     - Loads 50/8 (400 um2 each) and the bias diode 17.15/8 in the redrawn
+       integ1; the smallest margin is now 160.5 mV on the schematic.
+     - ``ota1_load_margin`` row (at least 100 mV at every corner, -20 C and
+       85 C), with ``ota1_noise_in`` and ``ota1_noise_1k``;
+       ``tests/test_ota1_ac_load_margin.py``
+   * - R20
+     - After the summer repair the model read 2.7 and 3.3 dB below the
+       transistor tone records at ff_hot, because its summing-node share is
+       the 10 Hz value.
+     - serious
+     - Planned: the share measured across the band at every corner, and the
+       model's 16-phase power mean held within 1.5 dB of two transistor
+       records a corner.
+     - planned on the redrawn integ1
+   * - R21
+     - At ss_cold and -20 C the ota1_ac operating point failed every
+       stepping method and came from an unsettled transient (virtual grounds
+       25 mV above the input, the noise OTA's follower railed).
+     - serious
+     - Nodesets on the OTA outputs, virtual grounds, first stages and the
+       held clock's buffer in ota1_ac and ota2_ac.
+     - logs of both benches at every corner and both temperature ends,
+       read for stepping and transient operating points (design notes,
+       Operating points of the loop-gain benches)
+   * - R22
+     - In a fresh tree ``make test`` ran pytest before the model and the
+       decimator object existed, and the tests that use them failed.
+     - minor
+     - ``make test`` builds the model and the decimator object first.
+     - ``make test`` in a fresh clone
+   * - R23
+     - A chopper at OTA1's input flips the pair's gate charge at the virtual
+       ground's bit-dependent voltage, about 30 to 45 uV in band.
+     - serious
+     - Planned: quiet chopping edges (the DAC held at its midpoint around
+       each edge, or a chopper-stabilised OTA1), carried in the model.
+     - planned with the third-order mode
+   * - R24
+     - A third-order loop synthesised at nominal peaks at an NTF gain of
+       2.33 at -27 % and runs away.
+     - serious
+     - Planned: out-of-band gain, centring and a return-to-zero share of the
+       direct path chosen together, stable over the whole spread.
+     - planned with the third-order mode
+   * - R25
+     - The DAC's 4/0.15 NMOS switches give 6 to 13 uV of offset sigma in
+       mode 1, outside the chopper.
+     - serious
+     - Planned: NMOS switches as large as the PMOS ones and a mismatch row
+       on the DAC levels.
+     - planned with the third-order mode
+   * - R26
+     - Mode 1 adds about 85 MOS instances and 6 to 9 whole-circuit runs,
+       which would take CI to 65 to 80 minutes.
+     - serious
+     - Planned: an instance budget for the mode 1 blocks, recovery and
+       density in one run a corner, reset switches across C2.
+     - planned with the third-order mode

@@ -56,8 +56,9 @@ make check
 
 `make` runs the loop synthesis, builds the model, the decimator's Icarus
 object and the integ1 layout, and simulates the whole modulator at tt for
-Vin = +-0.5 V. `make check` runs the unit tests and both sign-off
-configurations, prints signoff/pending and closes with a count.
+Vin = +-0.5 V. `make check` starts the unit tests and every sign-off
+configuration in signoff/ at once, prints their logs and signoff/pending,
+and closes with a count.
 
 ## Results
 
@@ -121,14 +122,15 @@ cycle, and `make check` prints that list.
 | `make` | loop synthesis, the model, the decimator's Icarus object, the integ1 layout, then the whole modulator at tt for Vin = +-0.5 V |
 | `make layout` | runs layout/integ1.tcl in Magic and writes build/layout/integ1.gds |
 | `make model` | builds the real-number model in Verilator |
-| `make test` | unit tests (pytest) |
-| `make check` | the unit tests, `signoff run signoff/integ1.toml` and `signoff run signoff/redsig.toml`, then the pending list and a closing count |
+| `make test` | builds the model and the decimator's Icarus object, then runs the unit tests (pytest) |
+| `make check` | the unit tests and `signoff run` on every configuration in signoff/ (integ1.toml, redsig.toml) at once, then the pending list and a closing count |
 | `make duty` | the model at 48 % and 52 % clock duty cycle at every corner (outside CI) |
 | `make levels` | the model's SNDR against input level at tt (outside CI) |
 | `make plots` | the level sweep and the model at every corner, then the datasheet's plots and corner table (outside CI) |
 | `make density` | bit density against DC input at tt, transistors and model (outside CI) |
 | `make tone` | the 8192-clock tone record at tt, the ideal loop and the model on the same record (outside CI, hours of one core) |
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners (outside CI) |
+| `make cost` | one 520-cycle modulator run at tt with ngspice's `rusage all`, for run-cost ratios (outside CI) |
 
 The project needs ngspice, Magic, netgen, KLayout, Verilator, Icarus
 Verilog, OpenROAD-flow-scripts, the SKY130 PDK under `$PDK_ROOT`, Python 3
