@@ -287,14 +287,16 @@ Results
 -------
 
 From ``.ci/run`` (``make check``) in a clean clone with an empty HOME, on the
-commit "Tone records at ff_hot after the summer fix" (``signoff run
-signoff/integ1.toml`` and ``signoff run signoff/redsig.toml``, both SIGNOFF
-PASS) at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
-ff_hot (ff, 1.98 V, 85 C, res and cap low). integ1 is simulated as extracted from its layout with
-capacitance only, and the other blocks as schematics with estimated wire
-loads. The AC and model rows run at -20 C and 85 C at each corner. The model
-SNDR rows are the lowest of four phases of the long record. Noise figures are
-estimates from .noise.
+commit "Notes, review, datasheet and pending: OTA1's loads, the loop-gain
+benches' operating points, the redrawn integ1, run costs and the duty cycle
+after the redraw" (``signoff run signoff/integ1.toml`` and ``signoff run
+signoff/redsig.toml``, both SIGNOFF PASS) at tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
+low). integ1 is simulated as extracted from its layout with capacitance
+only, and the other blocks as schematics with estimated wire loads. The AC
+and model rows run at -20 C and 85 C at each corner. The model SNDR rows are
+the lowest of four phases of the long record. Noise figures are estimates
+from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -306,116 +308,128 @@ estimates from .noise.
      - Limit
      - Source
    * - model SNDR, -6 dBFS at 1007.8 Hz, dB (-20 / 85 C)
-     - 80.65 / 80.03
-     - 79.27 / 78.84
-     - 79.40 / 79.43
+     - 80.31 / 79.85
+     - 79.43 / 78.90
+     - 79.60 / 79.60
      - 78
      - model
    * - model SNDR without the injected noise, dB (-20 / 85 C)
-     - 81.38 / 80.35
-     - 80.08 / 79.61
-     - 79.93 / 79.37
-     -
+     - 80.91 / 80.43
+     - 79.74 / 79.73
+     - 79.99 / 80.50
+     - 
      - model
    * - integ1 input noise 23 Hz to 4 kHz, uV (-20 / 85 C)
-     - 11.7 / 13.9
-     - 12.1 / 14.4
-     - 11.3 / 13.4
-     - 18 budget
-     - extracted, model bench's .noise estimate
+     - 11.5 / 13.7
+     - 11.9 / 14.1
+     - 11.1 / 13.2
+     - 18
+     - extracted, ota1_ac .noise estimate
    * - density error, Vin = +0.5 / -0.5 V
+     - 0.00002 / 0.00002
      - 0.0025 / 0.0025
-     - 0.00003 / 0.00003
      - 0.0025 / 0.00003
      - 0.02
      - transistors
    * - model against transistors, density (+0.5 / -0.5 V)
+     - 0.00002 / 0.00002
      - 0.0025 / 0.0025
-     - 0.00003 / 0.00003
      - 0.0025 / 0.00003
      - 0.015
      - model and transistors
    * - model against transistors, x1 rms, %
-     - 0.8 / 1.2
-     - 0.6 / 8.6
-     - 4.9 / 4.3
+     - 2.1 / 5.3
+     - 2.8 / 2.8
+     - 6.9 / 3.2
      - 20
      - model and transistors
    * - model against transistors, x2 rms, %
-     - 2.6 / 4.5
-     - 3.0 / 2.6
-     - 0.6 / 3.1
+     - 4.4 / 7.4
+     - 5.8 / 1.0
+     - 4.0 / 2.7
      - 20
      - model and transistors
    * - x1 rms, mV (Vin = +0.5 V)
-     - 91.1
-     - 74.5
-     - 124.4
-     -
+     - 93.0
+     - 73.5
+     - 125.6
+     - 
      - transistors
    * - x2 rms, mV (Vin = +0.5 V)
-     - 181
-     - 177
-     - 213
-     -
+     - 189
+     - 173
+     - 225
+     - 
      - transistors
    * - decimator word error at cycle 512, LSB (+0.5 / -0.5 V)
-     - 32 / 33
-     - 27 / 27
-     - 39 / 40
+     - 34 / 35
+     - 27 / 28
+     - 38 / 40
      - 328
      - transistors with the RTL in d_cosim
    * - start-up, us (from the rails)
-     - 15.8 (7.4)
-     - 19.1 (11.1)
-     - 13.5 (18.7)
+     - 21.9 (7.4)
+     - 17.8 (11.0)
+     - 19.9 (18.4)
      - 50
      - transistors
    * - power, uW
      - 159
-     - 139
-     - 179
+     - 140
+     - 180
      - 300 at tt
      - transistors
    * - OTA1 offset sigma, mV (30 samples)
-     - 0.268
-     - 0.272
-     - 0.265
+     - 0.340
+     - 0.351
+     - 0.335
      - 1.2
      - extracted
    * - OTA1 offset mean, mV
-     - -0.045
-     - -0.045
-     - -0.046
+     - 0.006
+     - 0.008
+     - 0.005
      - +-0.5
      - extracted
    * - OTA1 loop unity-gain frequency, MHz (-20 / 85 C)
-     - 7.79 / 5.39
-     - 7.80 / 5.16
-     - 7.94 / 5.60
+     - 7.50 / 5.27
+     - 7.50 / 5.03
+     - 7.67 / 5.57
      - 4
      - extracted
    * - OTA1 phase margin, deg
-     - 75.6 / 71.6
-     - 82.8 / 79.3
-     - 66.2 / 63.3
+     - 73.1 / 69.2
+     - 80.7 / 77.0
+     - 63.7 / 60.5
      - 55
      - extracted
    * - OTA1 CMFB phase margin, deg
-     - 66.5 / 65.3
-     - 70.7 / 69.2
-     - 61.5 / 61.1
+     - 67.9 / 66.6
+     - 72.3 / 70.6
+     - 62.8 / 62.1
      - 45
      - extracted
+   * - OTA1 input pair drain-source voltage, mV
+     - 851 / 940
+     - 599 / 688
+     - 1103 / 1191
+     - 150
+     - extracted
+   * - OTA1 first-stage loads beyond saturation, mV
+     - 481 / 259
+     - 578 / 356
+     - 383 / 161
+     - 100
+     - schematic OTA1 in the bench
    * - OTA2 phase margin, deg
-     - 87.3 / 81.6
+     - 87.3 / 81.7
      - 93.6 / 87.1
-     - 79.9 / 75.4
+     - 79.9 / 75.5
      - 45
      - schematic
    * - OTA1 noise at 1 kHz, nV/rtHz (-20 / 85 C)
-     - 65 / 76
      - 66 / 76
+     - 66 / 77
      - 65 / 76
      - 100
      - schematic OTA1 alone, .noise estimate
@@ -423,27 +437,26 @@ estimates from .noise.
 The transistor rows run the whole modulator, integ1 extracted, with the
 decimator's RTL acting on the bit through d_cosim. Three fixed-seed mismatch
 samples at each input at tt keep the density error within 0.0025 (one
-decision in 400, sample 3 at +0.5 V) and the word error within 43 LSB (read
-from the logs of the CI run on the commit "README and datasheet: name the
-commit the CI time comes from", which printed the same worst figures). The
-offset rows come from 30 fixed-seed mismatch samples
-a corner on the extracted integ1 alone, with OTA1 in unity feedback through
-integ1's ports. The comparator makes no wrong decision in 28 at any
-corner. The crossings outside these corners are tabled in
-doc/design_notes.rst, and every row held there too.
+decision in 400, sample 1 at -0.5 V) and the word error within 73 LSB
+(sample 2 at -0.5 V), read from the same run's logs. The offset rows come
+from 30 fixed-seed mismatch samples a corner on the extracted integ1 alone,
+with OTA1 in unity feedback through integ1's ports. The load margin is read
+on the schematic OTA1 that the bench holds for its own noise, because the
+extracted devices are renumbered. The comparator makes no wrong decision in
+28 at any corner. The crossings outside these corners, run on the integ1
+before its redraw, are tabled in doc/design_notes.rst.
 
-At tt at both inputs and at ff_hot at +0.5 V the transistors read one
+At ss_cold at both inputs and at ff_hot at +0.5 V the transistors read one
 decision in 400 off the ideal count (299 ones at +0.5 V, 101 at -0.5 V) and
 the model reads the ideal count. The 1 kOhm source makes +-0.5 V act as about
 +-0.498 V, for 299.6 and 100.4 ones expected, so either count is the input's
 own, and which one a run reads depends on where the extra decision falls.
-Before the summer change the same runs at tt read the ideal count. The
-largest rms gap is x1's 8.6 % at ss_cold and -0.5 V.
+The largest rms gap is x2's 7.4 % at tt and -0.5 V.
 
-The worst model SNDR is 78.84 dB at ss_cold and 85 C, where the noise takes
-0.77 dB off. The lowest phase with and without the injected noise differs by
--0.06 to 0.81 dB over the corners: each is the lowest of its own four
-records, and one phase moves by several tenths of a dB with the noise.
+The worst model SNDR is 78.90 dB at ss_cold and 85 C, where the noise takes
+0.83 dB off. The lowest phase with and without the injected noise differs by
+0.30 to 0.90 dB over the corners, each being the lowest of its own four
+records.
 
 .. image:: model_spectrum.png
    :width: 500
@@ -462,10 +475,10 @@ Planted faults
      - Figure with the fault
    * - OTA2 nulling resistor shorted
      - ``ota2_pm``
-     - 42.6 deg at ff_hot, -20 C
+     - 40.6 deg at ff_hot, -20 C
    * - direct DAC path uncrossed in the summer
      - ``sndr`` (model)
-     - 69.5 to 72.5 dB at every corner
+     - 69.0 to 71.6 dB at every corner
    * - a resistor chain link missing in the integ1 layout
      - LVS of integ1
      - mismatch
@@ -692,7 +705,7 @@ The 84 dB stretch row lies beyond this NTF's ideal SQNDR at -6 dBFS.
 gains from 0.70 to 1.80 it gives at most 83.4 dB with a 7 MHz OTA lag and
 83.2 dB with 4 MHz (``highest_sqndr_fu7_db``, ``highest_sqndr_fu4_db``), so
 no tuning of this loop reaches 84 dB before any circuit noise. The model's
-best corner reads 80.85 dB.
+best corner reads 80.31 dB.
 
 Limits of what was simulated
 ----------------------------
@@ -706,7 +719,8 @@ Limits of what was simulated
   value.
 - The SNDR rows come from the model alone. The transistor spectra are
   8192-clock records, at tt on the schematic integ1 before the summer change
-  and at ff_hot with integ1 extracted after it.
+  and at ff_hot with integ1 extracted after it, both before integ1's
+  redraw.
 - integ1 is extracted with capacitance only. The other blocks are schematics
   with estimated wire loads, and no layout exists for them.
 - The decimator is timed and routed on sky130hd as a separate block. Its

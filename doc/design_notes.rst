@@ -833,3 +833,23 @@ and 48 % fell from 78.50 to 77.97 dB, 0.03 dB under 78 dB, where the leaks
 hardly moved (137 and 44 before, 132 and 42 now) and the model's four phases
 spread by about half a dB. ``duty-cycle`` stays
 in signoff/pending with that figure.
+
+CI time after the redraw
+------------------------
+
+The whole of CI (``bash .ci/run`` with an empty HOME in a clean clone of the
+commit "Notes, review, datasheet and pending: OTA1's loads, the loop-gain
+benches' operating points, the redrawn integ1, run costs and the duty cycle
+after the redraw", with the shared folder beside it) passed in 11 min 10 s
+of wall time on this machine's 8 cores: 256 counted, none failed, both
+configurations SIGNOFF PASS. The whole-modulator configuration's spec checks
+took 468 s and its faults 188 s, and the unit tests (103 s) and the drawn
+core's configuration ran beside it, all started at once by ``make check``.
+The earlier 35 and 36 minutes were measured in other sittings on a slower
+machine, where one 520-cycle run took about twice as long as the 249.5 s it
+took here on the commit before this work, so the two wall times are not a
+ratio. The run-cost ratio of 0.62 (Run costs) is the like-for-like figure.
+``ci-time`` has left signoff/pending.
+
+``make test`` in a fresh clone with an empty HOME built the model and the
+decimator's object first and passed its 254 tests.

@@ -238,9 +238,12 @@ so.
        extracted integ1 has 87 MOS instances, so the drawn blocks would put
        CI far past its aim.
      - serious
-     - Planned: one standard-cell input as the bit's load, integ1 redrawn
-       with fewer fingers, run costs recorded as ratios.
-     - planned with the integ1 redraw; ``ci-time`` in ``signoff/pending``
+     - The bit's load is one inverter input of the kit's cells, and integ1
+       is redrawn with 37 MOS instances. A 520-cycle run at tt costs 0.62 of
+       the earlier one (249.5 s to 153.9 s of analysis, the three steps side
+       by side), short of the half aimed at, because the comparator, OTA2
+       and the bias block are still schematics.
+     - ``make cost`` in a worktree of each step (design notes, Run costs)
    * - R14
      - A modulator bench that runs the model under a mismatch header has
        OTA2's virtual ground 1.09 mV off with seed 1, which the block fit
@@ -277,10 +280,11 @@ so.
      - With every block drawn, CI would take 30 to 35 minutes on the
        development machine.
      - serious
-     - Planned: make check starts every configuration at once, the macro's
-       row runs at tt, and CI is timed after the drawing and after the
-       macro.
-     - planned with the integ1 redraw; ``ci-time`` in ``signoff/pending``
+     - make check starts every configuration in signoff/ and the unit tests
+       at once, and CI is timed at each landing. After the integ1 redraw it
+       took 11 min 10 s. The macro's row at tt and the timing after the other
+       blocks are drawn are planned with them.
+     - ``.ci/run`` on a clean clone (design notes, CI time after the redraw)
    * - R19
      - OTA1's first-stage loads sat 32 mV beyond their saturation voltage at
        ff_hot and 85 C, with thirteen times their typical output

@@ -62,58 +62,63 @@ and closes with a count.
 
 ## Results
 
-From `.ci/run` (`make check`) on the commit "Tone records at ff_hot after
-the summer fix", in a clean clone with an empty HOME
-(`signoff run signoff/integ1.toml` and `signoff run signoff/redsig.toml`,
-both SIGNOFF PASS, corners tt, ss_cold and ff_hot). integ1 is simulated as
-extracted from its layout (capacitance only), and every other block as its
-schematic with estimated wire loads. Worst case over corners, both DC inputs
-and both temperature ends where the row has them. Noise is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+From `.ci/run` (`make check`) on the commit "Notes, review, datasheet and
+pending: OTA1's loads, the loop-gain benches' operating points, the redrawn
+integ1, run costs and the duty cycle after the redraw", in a clean clone
+with an empty HOME (`signoff run signoff/integ1.toml` and `signoff run
+signoff/redsig.toml`, both SIGNOFF PASS, corners tt, ss_cold and ff_hot).
+integ1 is simulated as extracted from its layout (capacitance only), and
+every other block as its schematic with estimated wire loads. Worst case
+over corners, both DC inputs and both temperature ends where the row has
+them. Noise is an estimate from .noise, because ngspice has no periodic
+noise analysis.
 
 | Figure | Worst | Limit | Source |
 |---|---|---|---|
-| model SNDR, -6 dBFS at 1007.8 Hz, 4 kHz band, lowest of 4 phases | 78.84 dB (ss_cold, 85 C) | 78 dB | model, parameters from the block simulations, integ1 extracted |
-| model SNDR, stretch row | 78.84 dB | 84 dB, stretch | model; beyond the NTF's ideal SQNDR, see the datasheet |
-| model SNDR at 48 % and 52 % clock duty cycle | 77.71 dB (ff_hot, 85 C, 52 %), unmet, in signoff/pending | 78 dB | model, `make duty` |
-| bit density error, Vin = +-0.5 V | 0.0025 (tt, -0.5 V) | 0.02 | whole modulator, integ1 extracted |
-| bit density error at typical | 0.0025 (-0.5 V) | 0.02 | whole modulator, integ1 extracted |
-| bit density error, 3 mismatch samples at typical | 0.0025 (+0.5 V, sample 3) | 0.02 | whole modulator, integ1 extracted |
-| model against transistors, bit density | 0.0025 (tt, -0.5 V) | 0.015 | model and whole modulator, modulator bench |
-| model against transistors, x1 and x2 rms | 8.6 % (ss_cold, -0.5 V) and 4.5 % (tt, -0.5 V) | 20 % | model and whole modulator, modulator bench |
+| model SNDR, -6 dBFS at 1007.8 Hz, 4 kHz band, lowest of 4 phases | 78.90 dB (ss_cold, 85 C) | 78 dB | model, parameters from the block simulations, integ1 extracted |
+| model SNDR, stretch row | 78.90 dB | 84 dB, stretch | model; beyond the NTF's ideal SQNDR, see the datasheet |
+| model SNDR at 48 % and 52 % clock duty cycle | 77.97 dB (ss_cold, 85 C, 48 %), unmet, in signoff/pending | 78 dB | model, `make duty` |
+| bit density error, Vin = +-0.5 V | 0.0025 (ss_cold, -0.5 V) | 0.02 | whole modulator, integ1 extracted |
+| bit density error at typical | 0.00002 (-0.5 V) | 0.02 | whole modulator, integ1 extracted |
+| bit density error, 3 mismatch samples at typical | 0.0025 (-0.5 V, sample 1) | 0.02 | whole modulator, integ1 extracted |
+| model against transistors, bit density | 0.0025 (ss_cold, -0.5 V) | 0.015 | model and whole modulator, modulator bench |
+| model against transistors, x1 and x2 rms | 6.9 % (ff_hot, +0.5 V) and 7.4 % (tt, -0.5 V) | 20 % | model and whole modulator, modulator bench |
 | decimator word at cycle 512 | 40 LSB (ff_hot, -0.5 V) | 328 LSB | whole modulator with the RTL in d_cosim |
-| start-up to within 20 mV of vcm | 19.0 us (ss_cold) | 50 us | whole modulator, integ1 extracted |
-| start-up from OTA outputs at vdd | 18.7 us (ff_hot) | 50 us | whole modulator, integ1 extracted |
+| start-up to within 20 mV of vcm | 21.9 us (tt, -0.5 V) | 50 us | whole modulator, integ1 extracted |
+| start-up from OTA outputs at vdd | 18.4 us (ff_hot) | 50 us | whole modulator, integ1 extracted |
 | power at tt, 1.8 V, 27 C | 159 uW | 300 uW | whole modulator, integ1 extracted |
-| OTA1 offset sigma, 30 samples | 0.272 mV (ss_cold) | 1.2 mV | integ1 extracted |
-| OTA1 offset mean | -0.046 mV (ff_hot) | +-0.5 mV | integ1 extracted |
-| OTA1 loop unity-gain frequency | 5.16 MHz (ss_cold, 85 C) | 4 MHz | integ1 extracted, loaded by integ2 and the summer |
-| OTA1 phase margin | 63.3 deg (ff_hot, 85 C) | 55 deg | integ1 extracted |
-| OTA1 CMFB phase margin | 61.1 deg (ff_hot, 85 C) | 45 deg | integ1 extracted |
-| OTA2 phase margin | 75.4 deg (ff_hot, 85 C) | 45 deg | schematic |
+| OTA1 offset sigma, 30 samples | 0.351 mV (ss_cold) | 1.2 mV | integ1 extracted |
+| OTA1 offset mean | 0.008 mV (ss_cold) | +-0.5 mV | integ1 extracted |
+| OTA1 loop unity-gain frequency | 5.03 MHz (ss_cold, 85 C) | 4 MHz | integ1 extracted, loaded by integ2 and the summer |
+| OTA1 phase margin | 60.5 deg (ff_hot, 85 C) | 55 deg | integ1 extracted |
+| OTA1 CMFB phase margin | 62.1 deg (ff_hot, 85 C) | 45 deg | integ1 extracted |
+| OTA2 phase margin | 75.5 deg (ff_hot, 85 C) | 45 deg | schematic |
 | OTA2 CMFB phase margin | 58.7 deg (ff_hot, 85 C) | 45 deg | schematic |
 | OTA1 input pair drain-source voltage | 599 mV (ss_cold, -20 C) | 150 mV | integ1 extracted |
-| integ1 noise at the input, 23 Hz to 4 kHz | 14.4 uV (ss_cold, 85 C) | 18 uV budget | integ1 extracted, .noise estimate |
+| OTA1 first-stage loads beyond saturation | 160.5 mV (ff_hot, 85 C) | 100 mV | schematic OTA1 in the ota1_ac bench |
+| integ1 noise at the input, 23 Hz to 4 kHz | 14.1 uV (ss_cold, 85 C) | 18 uV | integ1 extracted, .noise estimate |
+| OTA1 input noise at 1 kHz | 76.8 nV/rtHz (ss_cold, 85 C) | 100 nV/rtHz | schematic OTA1 alone, .noise estimate |
 | comparator wrong decisions | 0 of 28 | 0 | schematic |
 | decimator words against the bench's reference | 0 failures in 1408 | 0, at least 256 | RTL, Verilator |
 | decimator unknown bits after reset | 0 | 0 | RTL, Icarus |
 | decimator setup and hold slack, slow and fast, 5 % derate | 436.6 ns and 0.189 ns | 0 | routed sky130hd netlist |
 | decimator routing, antenna and unrouted-net violations | 0 | 0 | routed sky130hd netlist |
-| integ1 area | 79,492 um2 | reported | layout |
+| integ1 area | 54,302 um2 (290.2 x 187.1 um), 37 MOS instances | reported | layout |
 
 Four planted faults (OTA2's nulling resistor shorted, the summer's direct DAC
 path uncrossed, a resistor link missing in the integ1 layout and the
 decimator's rounding term dropped) are each caught by their rows. The
 datasheet in doc/datasheet.rst gives every corner, the loop each corner
 builds, SNDR against level and duty cycle, and the limits of what was
-simulated. The crossings outside the locked corners, the tone records and the
-run times are in doc/design_notes.rst.
+simulated. The crossings outside the locked corners, the tone records, the
+run costs and the CI times are in doc/design_notes.rst.
 
-The whole of `.ci/run` on the commit "Tone records at ff_hot after the summer
-fix" took 35 min 19 s of wall time in a clean clone with an empty HOME on
-the machine's 8 cores (spec checks 1676 s, faults 400 s), over the 30 minutes
-that CI aims at. signoff/pending lists it with the model's SNDR at 52 % duty
-cycle, and `make check` prints that list.
+The whole of `.ci/run` on that commit took 11 min 10 s of wall time in a
+clean clone with an empty HOME on this machine's 8 cores (spec checks 468 s,
+faults 188 s), under the 30 minutes that CI aims at. One 520-cycle
+whole-modulator run costs 0.62 of what it cost before the bit's load and the
+integ1 redraw, measured side by side in one sitting. signoff/pending lists
+the model's SNDR at 48 % duty cycle, and `make check` prints that list.
 
 ## Building and checking
 
