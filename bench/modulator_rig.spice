@@ -28,5 +28,5 @@ vclk sclk 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2-1n} {tclk})
 rclk sclk clk 50
 
 * The bit is loaded by one kit gate input (2.3 fF in the Liberty views), like
-* the decimator's first gate. A clocked flip-flop here cost a third of a run.
+* the decimator's first gate. A clocked flip-flop here cost a sixth of a run.
 xload bit 0 0 vdd vdd bit_load sky130_fd_sc_hd__inv_1

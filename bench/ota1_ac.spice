@@ -104,8 +104,9 @@ if ($?on_point)
     set noise_ota_on_point
   end
 
-* First-stage load headroom, read on the schematic noise ota because the
-* extracted devices are renumbered; the extracted loads' vds is a node voltage.
+* The first-stage loads' headroom is read on the schematic noise ota, because
+* the extracted devices are renumbered. The extracted loads' vds is a node
+* voltage and is printed beside it.
   let load_vds_a = v(vdd) - v(xi1.xota.d1a)
   let load_vds_b = v(vdd) - v(xi1.xota.d1b)
   let load_vds_mv = 1000*(load_vds_a + load_vds_b - abs(load_vds_a - load_vds_b))/2
