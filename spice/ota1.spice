@@ -14,12 +14,12 @@ xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 p
 xmt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, fourth unit, 8 uA fixed tail in all
 xmtc1 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA copy of the cmfb diode, half the steered share
 xmtc2 tail cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ other half, 4 uA steered in all
-* Each side of the pair is split in two halves that sit on the diagonals of a
-* common-centroid quad, so a linear gradient cancels across the pair.
+* Each side of the pair is split in two halves drawn as one row a b b a of
+* full-height fingers, so a linear gradient cancels across the pair.
 xm1a1 d1a inp tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ half of 405 um2, flicker noise and offset, weak inversion
-xm1a2 d1a inp tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other diagonal
+xm1a2 d1a inp tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other end of the row
 xm1b1 d1b inn tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ half of 405 um2, flicker noise and offset, weak inversion
-xm1b2 d1b inn tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other diagonal
+xm1b2 d1b inn tail vss sky130_fd_pr__nfet_01v8 w=135 l=1.5 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ other end of the row
 xm3a d1a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 400 um2, w/l 6.25 keeps 100 mv beyond vdsat at ff and 85 c, noise share still small
 xm3b d1b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 400 um2, w/l 6.25 keeps 100 mv beyond vdsat at ff and 85 c, noise share still small
 
