@@ -36,6 +36,11 @@ rf1n vg1n x1n 2.5meg noisy=0
 rf2p vg2p x2p 4meg noisy=0
 rf2n vg2n x2n 4meg noisy=0
 .nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+.nodeset v(vg1p)=0.9 v(vg1n)=0.9 v(vg2p)=0.9 v(vg2n)=0.9
+.nodeset v(xi1.xota.d1a)={vdd-0.62} v(xi1.xota.d1b)={vdd-0.62}
+.nodeset v(xi2.xota.d1a)={vdd-0.62} v(xi2.xota.d1b)={vdd-0.62}
+.nodeset v(xcomp.ck)=0 v(xcomp.ckb)={vdd} v(xwcomp.ck)=0 v(xwcomp.ckb)={vdd}
+.nodeset v(ib1)=0.6 v(ib2)=0.6
 
 * summer and comparator as loads
 xsum x1p x1n x2p x2n dacp dacn sump sumn vss summer
@@ -53,29 +58,50 @@ vwdn wdacn 0 dc 0.9 ac 0
 xwsum wx1p wx1n wx2p wx2n wdacp wdacn wsump wsumn vss summer
 xwcomp wsump wsumn clk wbit wbitb vdd vss comparator
 
-* First integrator again, with its summing node held by the bench, for the
-* virtual ground's share of x1 and of the summing node. OTA1's finite
-* transconductance turns the current that r1s carries from the summing node into
-* an input error, which the loop feeds back unshaped. The copy has its own bias
-* and dac levels so that the loop's copy keeps its own.
+* First integrator again, with the summer driving its summing node and the
+* dac's own devices on its dac nodes, for the virtual ground's share of x1 and
+* of the summing node across the band. OTA1's finite transconductance turns
+* the current that r1s carries from the summing node into an input error, and
+* the current that r0 carries moves the dac nodes through the dac's
+* on-resistance, which rdac takes in like an input. The summing node moves
+* with x1 and with x2, so two excitations, one at the input and one at the
+* summer's x2 ports, separate the two shares. The copy has its own bias,
+* references and dac so that the loop's copy keeps its own.
 iport vdd pibias 5u
-xpbias pibias vrefp vrefn pvcm pib1 pib2 vdd vss bias
+vprp pvrefp_source 0 dc 1.4
+vprn pvrefn_source 0 dc 0.4
+rprp pvrefp_source pvrefp 50
+rprn pvrefn_source pvrefn 50
+xpbias pibias pvrefp pvrefn pvcm pib1 pib2 vdd vss bias
 vpsp pinp_source 0 dc 1.4 ac 0
 vpsn pinn_source 0 dc 0.4 ac 0
 rpsp pinp_source pinp 1k
 rpsn pinn_source pinn 1k
-vpdp pdacp 0 dc 1.4
-vpdn pdacn 0 dc 0.4
+vpbit pbit 0 {vdd}
+vpbitb pbitb 0 0
+xpdac pbit pbitb pvrefp pvrefn pdacp pdacn vdd vss dac
 xp1 pinp pinn pdacp pdacn pg1p pg1n pg1p pg1n px1p px1n pcm1 pcm1 pvcm pib1 vdd vss integ1
-xp2 px1p px1n pg2p pg2n pg2p pg2n px2p px2n pcm2 pcm2 pvcm pib2 vdd vss integ2
+xp2 px1p px1n pg2p pg2n pg2p pg2n py2p py2n pcm2 pcm2 pvcm pib2 vdd vss integ2
 rpf1p pg1p px1p 2.5meg noisy=0
 rpf1n pg1n px1n 2.5meg noisy=0
-rpf2p pg2p px2p 4meg noisy=0
-rpf2n pg2n px2n 4meg noisy=0
+rpf2p pg2p py2p 4meg noisy=0
+rpf2n pg2n py2n 4meg noisy=0
+vpx2p px2p 0 dc 0.9 ac 0
+vpx2n px2n 0 dc 0.9 ac 0
 xpsum px1p px1n px2p px2n pdacp pdacn psump psumn vss summer
-vpsump psump 0 dc 0.9 ac 0
-vpsumn psumn 0 dc 0.9 ac 0
-.nodeset v(px1p)=0.9 v(px1n)=0.9 v(px2p)=0.9 v(px2n)=0.9
+xpcomp psump psumn clk pbit_out pbitb_out vdd vss comparator
+.nodeset v(px1p)=0.9 v(px1n)=0.9 v(py2p)=0.9 v(py2n)=0.9
+.nodeset v(pg1p)=0.9 v(pg1n)=0.9 v(pg2p)=0.9 v(pg2n)=0.9
+.nodeset v(xp1.xota.d1a)={vdd-0.62} v(xp1.xota.d1b)={vdd-0.62}
+.nodeset v(xp2.xota.d1a)={vdd-0.62} v(xp2.xota.d1b)={vdd-0.62}
+.nodeset v(xpcomp.ck)=0 v(xpcomp.ckb)={vdd}
+.nodeset v(pib1)=0.6 v(pib2)=0.6
+
+* A shunt of 1e12 ohm on every node lets each operating point converge
+* directly. Without it the held low decision at tt and 27 C failed every
+* stepping method and ngspice took an unsettled transient, with both virtual
+* grounds' common mode 11 and 35 mV high; with it x1 moved by 0.03 %.
+.option rshunt=1e12
 
 .control
 save all
@@ -108,13 +134,17 @@ let x1_cm_high = (v(x1p) + v(x1n))/2 - v(vcm)
 let x2_cm_high = (v(x2p) + v(x2n))/2 - v(vcm)
 let vg1_high = v(vg1p) - v(vg1n)
 let vg2_high = v(vg2p) - v(vg2n)
+let vg1_cm_high = (v(vg1p) + v(vg1n))/2 - v(vcm)
+let vg2_cm_high = (v(vg2p) + v(vg2n))/2 - v(vcm)
 let dac_high = v(dacp) - v(dacn)
 let vin_high = v(vinp_source) - v(vinn_source)
 print vin_high x1_high x2_high x1_cm_high x2_cm_high vg1_high vg2_high dac_high
-let x1_held = v(px1p) - v(px1n)
-let x1_cm_held = (v(px1p) + v(px1n))/2 - v(pvcm)
-let vg1_held = v(pg1p) - v(pg1n)
-print x1_held x1_cm_held vg1_held
+print vg1_cm_high vg2_cm_high
+let x1_copy = v(px1p) - v(px1n)
+let x1_cm_copy = (v(px1p) + v(px1n))/2 - v(pvcm)
+let vg1_copy = v(pg1p) - v(pg1n)
+let vg1_cm_copy = (v(pg1p) + v(pg1n))/2 - v(pvcm)
+print x1_copy x1_cm_copy vg1_copy vg1_cm_copy
 alter vbit dc = 0
 alter vbitb dc = {vdd}
 alter vsp dc = 0.4
@@ -126,9 +156,12 @@ let x1_cm_low = (v(x1p) + v(x1n))/2 - v(vcm)
 let x2_cm_low = (v(x2p) + v(x2n))/2 - v(vcm)
 let vg1_low = v(vg1p) - v(vg1n)
 let vg2_low = v(vg2p) - v(vg2n)
+let vg1_cm_low = (v(vg1p) + v(vg1n))/2 - v(vcm)
+let vg2_cm_low = (v(vg2p) + v(vg2n))/2 - v(vcm)
 let dac_low = v(dacp) - v(dacn)
 let vin_low = v(vinp_source) - v(vinn_source)
 print vin_low x1_low x2_low x1_cm_low x2_cm_low vg1_low vg2_low dac_low
+print vg1_cm_low vg2_cm_low
 alter vbit dc = {vdd}
 alter vbitb dc = 0
 alter vsp dc = 1.4
@@ -167,26 +200,54 @@ print x1d_b ddd_b
 alter @vrp[acmag] = 0
 alter @vrn[acmag] = 0
 
-* virtual ground against x1 with the summing node held, then against the summing node
+* virtual ground, x1, summing node and dac nodes of the copy at three
+* frequencies in the band, from the input and then from x2
 alter @vpsp[acmag] = 0.5
 alter @vpsn[acmag] = 0.5
 alter @vpsn[acphase] = 180
-ac lin 1 10 10
-let vg1_x1 = real(v(pg1p) - v(pg1n))
-let x1_x1 = real(v(px1p) - v(px1n))
-print vg1_x1 x1_x1
+ac lin 1 100 100
+let share_in_100_vg = v(pg1p) - v(pg1n)
+let share_in_100_x1 = v(px1p) - v(px1n)
+let share_in_100_sum = v(psump) - v(psumn)
+let share_in_100_dac = v(pdacp) - v(pdacn)
+print share_in_100_vg share_in_100_x1 share_in_100_sum share_in_100_dac
+ac lin 1 1k 1k
+let share_in_1k_vg = v(pg1p) - v(pg1n)
+let share_in_1k_x1 = v(px1p) - v(px1n)
+let share_in_1k_sum = v(psump) - v(psumn)
+let share_in_1k_dac = v(pdacp) - v(pdacn)
+print share_in_1k_vg share_in_1k_x1 share_in_1k_sum share_in_1k_dac
+ac lin 1 4k 4k
+let share_in_4k_vg = v(pg1p) - v(pg1n)
+let share_in_4k_x1 = v(px1p) - v(px1n)
+let share_in_4k_sum = v(psump) - v(psumn)
+let share_in_4k_dac = v(pdacp) - v(pdacn)
+print share_in_4k_vg share_in_4k_x1 share_in_4k_sum share_in_4k_dac
 alter @vpsp[acmag] = 0
 alter @vpsn[acmag] = 0
-alter @vpsump[acmag] = 0.5
-alter @vpsumn[acmag] = 0.5
-alter @vpsumn[acphase] = 180
-ac lin 1 10 10
-let vg1_sum = real(v(pg1p) - v(pg1n))
-let x1_sum = real(v(px1p) - v(px1n))
-let sum_sum = real(v(psump) - v(psumn))
-print vg1_sum x1_sum sum_sum
-alter @vpsump[acmag] = 0
-alter @vpsumn[acmag] = 0
+alter @vpx2p[acmag] = 0.5
+alter @vpx2n[acmag] = 0.5
+alter @vpx2n[acphase] = 180
+ac lin 1 100 100
+let share_x2_100_vg = v(pg1p) - v(pg1n)
+let share_x2_100_x1 = v(px1p) - v(px1n)
+let share_x2_100_sum = v(psump) - v(psumn)
+let share_x2_100_dac = v(pdacp) - v(pdacn)
+print share_x2_100_vg share_x2_100_x1 share_x2_100_sum share_x2_100_dac
+ac lin 1 1k 1k
+let share_x2_1k_vg = v(pg1p) - v(pg1n)
+let share_x2_1k_x1 = v(px1p) - v(px1n)
+let share_x2_1k_sum = v(psump) - v(psumn)
+let share_x2_1k_dac = v(pdacp) - v(pdacn)
+print share_x2_1k_vg share_x2_1k_x1 share_x2_1k_sum share_x2_1k_dac
+ac lin 1 4k 4k
+let share_x2_4k_vg = v(pg1p) - v(pg1n)
+let share_x2_4k_x1 = v(px1p) - v(px1n)
+let share_x2_4k_sum = v(psump) - v(psumn)
+let share_x2_4k_dac = v(pdacp) - v(pdacn)
+print share_x2_4k_vg share_x2_4k_x1 share_x2_4k_sum share_x2_4k_dac
+alter @vpx2p[acmag] = 0
+alter @vpx2n[acmag] = 0
 
 * summer weights at 1 khz and its pole at 20 mhz
 alter @vwx1p[acmag] = 0.5

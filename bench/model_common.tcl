@@ -102,8 +102,46 @@ proc expand {path cells} {
   return $kept
 }
 
+# A nodeset inside a cell names the schematic's hierarchy (xi1.xota.d1a), but
+# an extracted cell is flat and names that net xota_d1a, as signoff writes it
+# for a plain deck.
+proc flat_nodesets {lines} {
+  set bodies [dict create]
+  set cell ""
+  foreach line [split [read_text [need_env SIGNOFF_NETLIST]] \n] {
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+      set cell [string tolower $name]
+    } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+      set cell ""
+    } elseif {$cell ne ""} {
+      dict append bodies $cell " $line"
+    }
+  }
+  set cell_of [dict create]
+  foreach line $lines {
+    if {[regexp -nocase {^(x\S+)\s.*\s(\S+)\s*$} $line -> instance cell] && ![string match *=* $cell]} {
+      dict set cell_of [string tolower $instance] [string tolower $cell]
+    }
+  }
+  set kept {}
+  foreach line $lines {
+    if {[regexp -nocase {^\s*\.nodeset} $line]} {
+      foreach {token instance inner} [regexp -all -inline -nocase {v\((x[^.()]+)\.([^()]+)\)} $line] {
+        set cell [expr {[dict exists $cell_of [string tolower $instance]] ? [dict get $cell_of [string tolower $instance]] : ""}]
+        if {$cell eq "" || ![dict exists $bodies $cell]} continue
+        set flat [string map {. _} $inner]
+        if {$flat in [string tolower [dict get $bodies $cell]]} {
+          set line [string map [list $token "v($instance.$flat)"] $line]
+        }
+      }
+    }
+    lappend kept $line
+  }
+  return $kept
+}
+
 proc block_simulation {} {
-  set body [expand [file join $::root bench model_blocks.spice] [netlist_cells]]
+  set body [flat_nodesets [expand [file join $::root bench model_blocks.spice] [netlist_cells]]]
   write_deck blocks.spice "model blocks" [join $body \n]
   run_ngspice blocks.spice blocks.log
 }

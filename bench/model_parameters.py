@@ -10,18 +10,27 @@ CLOCK = 1.024e6
 STEPS = 50
 FIT_FREQUENCIES = (25e3, 250e3)
 SUMMER_FREQUENCY = 20e6
+SHARE_TAGS = ("100", "1k", "4k")
+SHARE_FIGURES = tuple(f"share_{excitation}_{tag}_{quantity}" for excitation in ("in", "x2") for tag in SHARE_TAGS
+                      for quantity in ("vg", "x1", "sum", "dac"))
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s*,\s*([-+0-9.eE]+))?\s*$")
 NEEDED = (
     "x1v_0", "ddv_0", "x1d_0", "ddd_0", "ota2_gain",
     "vin_high", "x1_high", "x2_high", "x1_cm_high", "x2_cm_high", "vg1_high", "vg2_high", "dac_high",
+    "vg1_cm_high", "vg2_cm_high",
     "vin_low", "x1_low", "x2_low", "x1_cm_low", "x2_cm_low", "vg1_low", "vg2_low", "dac_low",
+    "vg1_cm_low", "vg2_cm_low",
     "x1v_a", "ddv_a", "h2_a", "x1v_b", "ddv_b", "h2_b", "x1d_a", "ddd_a", "x1d_b", "ddd_b",
     "weight1", "weight2", "weight_dac", "summer_20meg",
-    "x1_held", "x1_cm_held", "vg1_held", "vg1_x1", "x1_x1", "vg1_sum", "x1_sum", "sum_sum",
+    "x1_copy", "x1_cm_copy", "vg1_copy", "vg1_cm_copy", *SHARE_FIGURES,
 )
 OFF_POINT_DIFFERENTIAL = 0.5
 OFF_POINT_COMMON = 0.1
 OFF_POINT_INPUT = 1e-3
+# A virtual ground's common mode follows that of what drives it: vcm for the
+# first, x1's for the second. An operating point taken from an unsettled
+# transient had them 11 and 38 mV off; settled ones stay within 0.4 mV.
+OFF_POINT_GROUND_COMMON = 5e-3
 
 
 def read_figures(text):
@@ -68,15 +77,45 @@ def split_paths(figures, end):
     return complex(from_input), complex(from_dac)
 
 
+def band_leaks(figures, gain_in, gain_dac):
+    """The first integrator's rate error, rate = ... - leak1 x1 - sum_leak1 sum.
+
+    The virtual ground takes current from rin and rdac alike, and a move of the
+    dac nodes enters as the dac does, so the error is (|gain_in| + |gain_dac|) vg
+    + gain_dac dac. Two excitations at each frequency, which move x1 and the
+    summing node in different proportions, give both leaks. Their real parts are
+    averaged over the band; the imaginary part of the x1 leak is the amplifier's
+    lag, which the integrator fit carries.
+    """
+    through_ground = abs(gain_in) + abs(gain_dac)
+    leaks, sum_leaks = [], []
+    for tag in SHARE_TAGS:
+        rows, errors = [], []
+        for excitation in ("in", "x2"):
+            value = {quantity: complex(figures[f"share_{excitation}_{tag}_{quantity}"])
+                     for quantity in ("vg", "x1", "sum", "dac")}
+            rows.append((value["x1"], value["sum"]))
+            errors.append(-(through_ground * value["vg"] + gain_dac * value["dac"]))
+        (x1_a, sum_a), (x1_b, sum_b) = rows
+        determinant = x1_a * sum_b - x1_b * sum_a
+        if not abs(determinant) > 1e-6 * abs(x1_a * sum_b):
+            raise ValueError(f"the two excitations at {tag} Hz do not separate x1 from the summing node")
+        leaks.append(((errors[0] * sum_b - errors[1] * sum_a) / determinant).real)
+        sum_leaks.append(((x1_a * errors[1] - x1_b * errors[0]) / determinant).real)
+    return float(np.mean(leaks)), float(np.mean(sum_leaks))
+
+
 def parameters(figures):
     for state in ("high", "low"):
         if abs(figures[f"x1_{state}"]) >= OFF_POINT_DIFFERENTIAL or abs(figures[f"x2_{state}"]) >= OFF_POINT_DIFFERENTIAL \
                 or abs(figures[f"x1_cm_{state}"]) >= OFF_POINT_COMMON or abs(figures[f"x2_cm_{state}"]) >= OFF_POINT_COMMON \
-                or abs(figures[f"vg1_{state}"]) >= OFF_POINT_INPUT or abs(figures[f"vg2_{state}"]) >= OFF_POINT_INPUT:
+                or abs(figures[f"vg1_{state}"]) >= OFF_POINT_INPUT or abs(figures[f"vg2_{state}"]) >= OFF_POINT_INPUT \
+                or abs(figures[f"vg1_cm_{state}"]) >= OFF_POINT_GROUND_COMMON \
+                or abs(figures[f"vg2_cm_{state}"] - figures[f"x1_cm_{state}"]) >= OFF_POINT_GROUND_COMMON:
             raise ValueError(f"integrator outputs off their operating point with the dac {state}")
-    if abs(figures["x1_held"]) >= OFF_POINT_DIFFERENTIAL or abs(figures["x1_cm_held"]) >= OFF_POINT_COMMON \
-            or abs(figures["vg1_held"]) >= OFF_POINT_INPUT:
-        raise ValueError("first integrator off its operating point with the summing node held")
+    if abs(figures["x1_copy"]) >= OFF_POINT_DIFFERENTIAL or abs(figures["x1_cm_copy"]) >= OFF_POINT_COMMON \
+            or abs(figures["vg1_copy"]) >= OFF_POINT_INPUT or abs(figures["vg1_cm_copy"]) >= OFF_POINT_GROUND_COMMON:
+        raise ValueError("first integrator's copy off its operating point")
 
     input_a, dac_a = split_paths(figures, "a")
     input_b, dac_b = split_paths(figures, "b")
@@ -94,19 +133,14 @@ def parameters(figures):
     offset = np.mean([(figures[f"x1_{state}"] - dac_0 * figures[f"dac_{state}"]) / input_0 - figures[f"vin_{state}"]
                       for state in ("high", "low")])
 
-    # virtual ground against x1 and the summing node, vg1 = -(share_x1 x1 + share_sum sum)
-    if figures["x1_x1"] == 0.0 or figures["sum_sum"] == 0.0:
-        raise ValueError("the held first integrator did not respond")
-    share_x1 = -figures["vg1_x1"] / figures["x1_x1"]
-    share_sum = -(figures["vg1_sum"] + share_x1 * figures["x1_sum"]) / figures["sum_sum"]
-    through_ground = abs(gain_in) + abs(gain_dac)
+    leak1, sum_leak1 = band_leaks(figures, gain_in, gain_dac)
 
     return {
         "gain_in": gain_in,
         "gain_dac": gain_dac,
         "offset": float(offset),
-        "leak1": through_ground * share_x1,
-        "sum_leak1": through_ground * share_sum,
+        "leak1": leak1,
+        "sum_leak1": sum_leak1,
         "lag1": 2.0 / (1.0 / lag_in + 1.0 / lag_dac),
         "gain2": gain2,
         "leak2": abs(gain2) / figures["ota2_gain"],

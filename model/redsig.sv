@@ -59,9 +59,11 @@ module integrator1 (
   output real  x1_next
 );
 
-  // The summing node drives current into x1 through r1s, and OTA1's finite
-  // transconductance turns it into a virtual-ground error that the input and
-  // dac resistors integrate, so the summing node reaches the input.
+  // The summing node drives current into x1 through r1s, where OTA1's finite
+  // transconductance turns it into a virtual-ground error, and into the dac
+  // nodes through r0, which the dac's on-resistance turns into a move of the
+  // dac levels; the input and dac resistors integrate both, so the summing
+  // node reaches the input.
   real rate;
   assign rate = gain_in * (vin + offset) + gain_dac * vdac - sum_leak * sum;
 

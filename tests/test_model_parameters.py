@@ -37,7 +37,31 @@ def test_fit_rejects_falling_frequencies_and_no_lag():
         mp.integrator_fit(integrator(25e3, lag=-3e7), integrator(250e3, lag=-3e7), 25e3, 250e3)
 
 
-def block_figures(offset=2e-4, dac_gain=2.01e5, x1_high=0.01, x1_low=-0.01, share_x1=5e-4, share_sum=2e-4):
+THROUGH_GROUND = 2e5 + 2.01e5
+SHARE_FREQUENCIES = {"100": 100.0, "1k": 1e3, "4k": 4e3}
+
+
+def share_figures(leak, sum_leak, dac_share=1.5e-4, lead=0.05):
+    """The copy's vg, x1, summing node and dac nodes for known leaks.
+
+    The x1 leak carries an imaginary part that grows with frequency, as the
+    amplifier's lag gives it, which the parameters leave to the fit. The dac
+    nodes move against the summing node through the dac's on-resistance.
+    """
+    figures = {}
+    for tag, frequency in SHARE_FREQUENCIES.items():
+        turn = complex(1.0, 1e-3 * frequency / 1e3)
+        for excitation, x1, total in (("in", -11.1 + 0.3j, 6.42 - 0.2j), ("x2", -0.0022 + 0.0006j, 0.373 - 0.0003j)):
+            x1, total = x1 * turn, total * turn
+            dac = -dac_share * total
+            error = -(complex(leak, lead * leak * frequency / 1e3) * x1 + sum_leak * total)
+            vg = (error - 2.01e5 * dac) / THROUGH_GROUND
+            figures.update({f"share_{excitation}_{tag}_vg": vg, f"share_{excitation}_{tag}_x1": x1,
+                            f"share_{excitation}_{tag}_sum": total, f"share_{excitation}_{tag}_dac": dac})
+    return figures
+
+
+def block_figures(offset=2e-4, dac_gain=2.01e5, x1_high=0.01, x1_low=-0.01, leak=250.0, sum_leak=120.0):
     """Figures as the block deck prints them, for a known circuit."""
     from_input = {end: integrator(frequency) for end, frequency in (("a", 25e3), ("b", 250e3))}
     from_dac = {end: integrator(frequency, gain=dac_gain) for end, frequency in (("a", 25e3), ("b", 250e3))}
@@ -59,10 +83,9 @@ def block_figures(offset=2e-4, dac_gain=2.01e5, x1_high=0.01, x1_low=-0.01, shar
         figures[f"x2_{state}"] = 8 * x1
         figures[f"x1_cm_{state}"] = figures[f"x2_cm_{state}"] = -0.003
         figures[f"vg1_{state}"] = figures[f"vg2_{state}"] = 5e-5
-    # held first integrator: x1 alone, then the summing node with x1 following it
-    figures.update(x1_held=0.02, x1_cm_held=-0.003, vg1_held=5e-5)
-    figures.update(x1_x1=-10.0, vg1_x1=-share_x1 * -10.0)
-    figures.update(sum_sum=1.0, x1_sum=-0.04, vg1_sum=-(share_x1 * -0.04 + share_sum * 1.0))
+        figures[f"vg1_cm_{state}"] = figures[f"vg2_cm_{state}"] = -2.5e-4
+    figures.update(x1_copy=0.02, x1_cm_copy=-0.003, vg1_copy=5e-5, vg1_cm_copy=-2.5e-4)
+    figures.update(share_figures(leak, sum_leak))
     return figures
 
 
@@ -74,27 +97,43 @@ def test_parameters_of_a_known_circuit():
     assert found["gain2"] == pytest.approx(-4.6e5, rel=1e-4)
     assert found["lag2"] == pytest.approx(4.5e7, rel=1e-3)
     assert found["offset"] == pytest.approx(2e-4, rel=1e-6)
-    assert found["leak1"] == pytest.approx((2e5 + 2.01e5) * 5e-4, rel=1e-4)
-    assert found["sum_leak1"] == pytest.approx((2e5 + 2.01e5) * 2e-4, rel=1e-4)
+    assert found["leak1"] == pytest.approx(250.0, rel=1e-6)
+    assert found["sum_leak1"] == pytest.approx(120.0, rel=1e-6)
     assert found["summer_pole"] == pytest.approx(2 * math.pi * 20e6, rel=1e-9)
     assert found["weight_dac"] == -0.0499
 
 
-@pytest.mark.parametrize("share_x1, share_sum", [(5e-4, 2e-4), (2e-4, 5e-4), (5e-4, -2e-4)])
-def test_virtual_ground_shares_keep_their_size_and_sign(share_x1, share_sum):
-    found = mp.parameters(block_figures(share_x1=share_x1, share_sum=share_sum))
-    assert found["leak1"] == pytest.approx((2e5 + 2.01e5) * share_x1, rel=1e-4)
-    assert found["sum_leak1"] == pytest.approx((2e5 + 2.01e5) * share_sum, rel=1e-4)
+@pytest.mark.parametrize("leak, sum_leak", [(250.0, 120.0), (120.0, 250.0), (250.0, -120.0)])
+def test_leaks_keep_their_size_and_sign(leak, sum_leak):
+    found = mp.parameters(block_figures(leak=leak, sum_leak=sum_leak))
+    assert found["leak1"] == pytest.approx(leak, rel=1e-6)
+    assert found["sum_leak1"] == pytest.approx(sum_leak, rel=1e-6)
 
 
-def test_held_integrator_off_its_point_or_silent_gives_no_parameters():
+def test_dac_nodes_add_to_the_summing_node_share():
+    # the copy's virtual ground alone, with the dac nodes' move left out, reads
+    # the summing node's share short by gain_dac times the dac's share
+    figures = block_figures(leak=250.0, sum_leak=120.0)
+    for name in [name for name in figures if name.startswith("share_") and name.endswith("_dac")]:
+        figures[name] = 0.0
+    found = mp.parameters(figures)
+    assert found["sum_leak1"] == pytest.approx(120.0 - 2.01e5 * 1.5e-4, rel=1e-6)
+    assert found["leak1"] == pytest.approx(250.0, rel=1e-6)
+
+
+def test_copy_off_its_point_or_unseparated_excitations_give_no_parameters():
     figures = block_figures()
-    figures["vg1_held"] = 1.5e-3
-    with pytest.raises(ValueError):
+    figures["vg1_copy"] = 1.5e-3
+    with pytest.raises(ValueError, match="copy"):
         mp.parameters(figures)
     figures = block_figures()
-    figures["sum_sum"] = 0.0
-    with pytest.raises(ValueError):
+    figures["vg1_cm_copy"] = -0.006
+    with pytest.raises(ValueError, match="copy"):
+        mp.parameters(figures)
+    figures = block_figures()
+    for quantity in ("vg", "x1", "sum", "dac"):
+        figures[f"share_x2_1k_{quantity}"] = 0.03 * figures[f"share_in_1k_{quantity}"]
+    with pytest.raises(ValueError, match="separate"):
         mp.parameters(figures)
 
 
@@ -114,6 +153,19 @@ def test_outputs_off_their_operating_point_give_no_parameters(state):
         mp.parameters(figures)
     figures = block_figures()
     figures[f"vg1_{state}"] = -5.8e-3
+    with pytest.raises(ValueError):
+        mp.parameters(figures)
+    # an unsettled operating point: the virtual grounds' common mode 11 mV high
+    # the second one's against x1's common mode, which sits 3 mV under vcm here
+    for ground, reference in (("vg1", 0.0), ("vg2", -0.003)):
+        figures = block_figures()
+        figures[f"{ground}_cm_{state}"] = reference + 0.011
+        with pytest.raises(ValueError):
+            mp.parameters(figures)
+        figures[f"{ground}_cm_{state}"] = reference - 0.004
+        assert mp.parameters(figures)["gain_in"] == pytest.approx(GAIN, rel=1e-4)
+    figures = block_figures()
+    figures[f"vg2_cm_{state}"] = 0.003
     with pytest.raises(ValueError):
         mp.parameters(figures)
 
