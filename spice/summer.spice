@@ -1,9 +1,11 @@
 .subckt summer x1p x1n x2p x2n dacp dacn sump sumn vss
 
 * x1 and the direct dac path cross, x2 goes straight. The summing node feeds
-* back into x1 through r1s, and ota1's finite transconductance turns that
-* current into a virtual-ground error at the modulator input, so the summer is
-* held at 3 Mohm for r0 and the narrowest bars keep r0's own delay short.
+* back into x1 through r1s, where ota1's finite transconductance turns the
+* current into a virtual-ground error, and into the dac nodes through r0, whose
+* move rdac takes in, both at the modulator input. So r0 is held at 3 Mohm:
+* the divider at two thirds (r0 2 Mohm) raised that share by half at ff_hot,
+* 85 c, on the drawn integ1. The narrowest bars keep r0's own delay short.
 xr1sp x1n sump vss sky130_fd_pr__res_high_po_0p35 l=259.29 $ 259 kohm, k1 over k0 of r0
 xr1sn x1p sumn vss sky130_fd_pr__res_high_po_0p35 l=259.29 $ 259 kohm, k1 over k0 of r0
 xr2sp x2p sump vss sky130_fd_pr__res_high_po_0p35 l=403.50 $ 402 kohm, k2 over k0 of r0
@@ -25,7 +27,7 @@ xr0n6 r0n5 r0n6 vss sky130_fd_pr__res_high_po_0p35 l=375.94
 xr0n7 r0n6 r0n7 vss sky130_fd_pr__res_high_po_0p35 l=375.94
 xr0n8 r0n7 sumn vss sky130_fd_pr__res_high_po_0p35 l=375.94
 
-* The kickback filter is kept near 6 ns with the 150 kohm node, because a
+* The kickback filter is kept near 8 ns with the 150 kohm node, because a
 * larger pole adds loop delay and costs about 0.5 dB at the worst corner.
 xcsp sump vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF beside the comparator input, 8 ns with the summing node
 xcsn sumn vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF beside the comparator input, 8 ns with the summing node
