@@ -62,11 +62,13 @@ check: layout model cosim
 	tclsh tests/tally.tcl $(CHECK)/pytest.xml $(CHECK)/pytest.rc $(CONFIGS:signoff/%.toml=$(CHECK)/%.rc)
 
 # outside CI: the 8192-clock tone record of the transistors at one corner, an
-# hour or more of one core, beside the model at 16 phases of the same record
+# hour or more of one core, beside the model at 16 phases of the same record;
+# give two phases (TONE_AT="--at phase=0,90") for the corner's power mean
 CORNER ?= tt
 TONE_AT ?=
 tone: layout model
 	signoff sim bench/tone.toml tone --corner $(CORNER) --samples 0 $(TONE_AT) --out $(SIM_OUT)/tone_$(CORNER)
+	$(PYTHON) bench/tone_summary.py $(SIM_OUT)/tone_$(CORNER)/spec/tone/*/
 	$(PYTHON) bench/ideal_tone.py
 
 # outside CI: the model at both ends of the allowed clock duty cycle
