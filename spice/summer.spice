@@ -27,9 +27,9 @@ xr0n6 r0n5 r0n6 vss sky130_fd_pr__res_high_po_0p35 l=375.94
 xr0n7 r0n6 r0n7 vss sky130_fd_pr__res_high_po_0p35 l=375.94
 xr0n8 r0n7 sumn vss sky130_fd_pr__res_high_po_0p35 l=375.94
 
-* The kickback filter is kept near 8 ns with the 150 kohm node, because a
+* The kickback filter is kept at 6.7 ns at tt with the 150 kohm node, as a
 * larger pole adds loop delay and costs about 0.5 dB at the worst corner.
-xcsp sump vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF beside the comparator input, 8 ns with the summing node
-xcsn sumn vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF beside the comparator input, 8 ns with the summing node
+xcsp sump vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF beside the comparator input, 6.7 ns with the summing node at tt
+xcsn sumn vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF beside the comparator input, 6.7 ns with the summing node at tt
 
 .ends summer
