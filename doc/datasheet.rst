@@ -190,9 +190,10 @@ model/redsig.sv carries the long records. Each integrator is a pole and a
 lag in series, y' = g u - a y and x' = w (y - x), updated by its exact
 exponentials over 50 steps a clock period, with the input held over each
 step. The first integrator also takes b s from the summing-node voltage s,
-because the summing node drives current into x1 through R1s and OTA1's finite
-transconductance turns that current into a virtual-ground error, which Rin
-and Rdac integrate like an input. The summer adds x1, x2 and the DAC level with its three weights behind
+because the summing node drives current into x1 through R1s, where OTA1's
+finite transconductance turns it into a virtual-ground error, and into the
+DAC nodes through R0, where the DAC's on-resistance turns it into a move of
+the DAC levels; Rin and Rdac integrate both like an input. The summer adds x1, x2 and the DAC level with its three weights behind
 its pole, the comparator decides at the rising edge, and the DAC moves at the
 falling edge, after 25 steps (24 and 26 for 48 % and 52 % duty cycle).
 
@@ -209,8 +210,10 @@ the model's parameters from them.
      - AC response of x1 from the input and from the DAC nodes, and of x2
        from x1, fitted at 25 kHz and 250 kHz
    * - first integrator's leak a and summing-node term b
-     - OTA1's virtual ground against x1 and against the summing node at
-       10 Hz, on a second integ1 whose summing node the bench holds
+     - OTA1's virtual ground and the DAC nodes against x1 and the summing
+       node, on a second integ1 that its own summer and DAC load, excited at
+       the input and at the summer's x2 ports, at 100 Hz, 1 kHz and 4 kHz;
+       the real parts' mean over the three
    * - second integrator's leak a
      - OTA2's gain at 10 Hz
    * - summer weights and pole
@@ -308,15 +311,15 @@ from .noise.
      - Limit
      - Source
    * - model SNDR, -6 dBFS at 1007.8 Hz, dB (-20 / 85 C)
-     - 80.31 / 79.85
-     - 79.43 / 78.90
-     - 79.60 / 79.60
+     - 80.69 / 79.78
+     - 79.50 / 79.28
+     - 78.91 / 79.19
      - 78
      - model
    * - model SNDR without the injected noise, dB (-20 / 85 C)
-     - 80.91 / 80.43
-     - 79.74 / 79.73
-     - 79.99 / 80.50
+     - 81.45 / 79.95
+     - 79.70 / 79.38
+     - 79.83 / 79.84
      - 
      - model
    * - integ1 input noise 23 Hz to 4 kHz, uV (-20 / 85 C)
@@ -334,19 +337,19 @@ from .noise.
    * - model against transistors, density (+0.5 / -0.5 V)
      - 0.00002 / 0.00002
      - 0.0025 / 0.0025
-     - 0.0025 / 0.00003
+     - 0.0025 / 0.0025
      - 0.015
      - model and transistors
    * - model against transistors, x1 rms, %
-     - 2.1 / 5.3
-     - 2.8 / 2.8
-     - 6.9 / 3.2
+     - 1.8 / 0.3
+     - 2.9 / 2.8
+     - 0.4 / 2.5
      - 20
      - model and transistors
    * - model against transistors, x2 rms, %
-     - 4.4 / 7.4
-     - 5.8 / 1.0
-     - 4.0 / 2.7
+     - 1.6 / 3.4
+     - 2.2 / 1.0
+     - 0.7 / 2.5
      - 20
      - model and transistors
    * - x1 rms, mV (Vin = +0.5 V)
@@ -448,21 +451,22 @@ before its redraw, are tabled in doc/design_notes.rst.
 
 At ss_cold at both inputs and at ff_hot at +0.5 V the transistors read one
 decision in 400 off the ideal count (299 ones at +0.5 V, 101 at -0.5 V) and
-the model reads the ideal count. The 1 kOhm source makes +-0.5 V act as about
+the model reads the ideal count; at ff_hot and -0.5 V the model reads one
+off and the transistors the ideal count. The 1 kOhm source makes +-0.5 V act as about
 +-0.498 V, for 299.6 and 100.4 ones expected, so either count is the input's
 own, and which one a run reads depends on where the extra decision falls.
-The largest rms gap is x2's 7.4 % at tt and -0.5 V.
+The largest rms gap is x2's 3.4 % at tt and -0.5 V.
 
-The worst model SNDR is 78.90 dB at ss_cold and 85 C, where the noise takes
-0.83 dB off. The lowest phase with and without the injected noise differs by
-0.30 to 0.90 dB over the corners, each being the lowest of its own four
+The worst model SNDR is 78.91 dB at ff_hot and -20 C, where the noise takes
+0.92 dB off. The lowest phase with and without the injected noise differs by
+0.10 to 0.92 dB over the corners, each being the lowest of its own four
 records.
 
 .. image:: model_spectrum.png
    :width: 500
 
-The spectrum is the model's output at ss_cold and 85 C, 2^17 clocks under a
-Hann window (``make plots``).
+The spectrum is the model's output at ff_hot and -20 C, the worst corner,
+2^17 clocks under a Hann window (``make plots``).
 
 Planted faults
 --------------
@@ -478,7 +482,7 @@ Planted faults
      - 40.6 deg at ff_hot, -20 C
    * - direct DAC path uncrossed in the summer
      - ``sndr`` (model)
-     - 69.0 to 71.6 dB at every corner
+     - 69.5 to 71.4 dB at every corner
    * - a resistor chain link missing in the integ1 layout
      - LVS of integ1
      - mismatch
@@ -512,24 +516,24 @@ has fallen to 64 dB, and overloads at full scale.
      - -0.45
      - 0
    * - SNDR, dB
-     - 12.5
-     - 25.0
-     - 46.3
-     - 67.6
-     - 77.1
-     - 80.7
-     - 79.1
-     - 75.9
-     - 69.7
+     - 12.0
+     - 24.6
+     - 47.1
+     - 67.1
+     - 76.5
+     - 80.2
+     - 78.9
+     - 75.6
+     - 69.6
      - 63.6
-     - 45.3
+     - 44.9
 
 Clock duty cycle
 ----------------
 
 From ``make duty`` (model, injected noise, -6 dBFS, the lowest of four tone
-phases). The loop delay is the
-clock's high time, which the model steps in 24 and 26 fiftieths of a period.
+phases, integ1 extracted). The loop delay is the clock's high time, which the
+model steps in 24 and 26 fiftieths of a period.
 
 .. list-table::
    :header-rows: 1
@@ -538,19 +542,19 @@ clock's high time, which the model steps in 24 and 26 fiftieths of a period.
      - 48 %, -20 / 85 C
      - 52 %, -20 / 85 C
    * - tt
-     - 80.28 / 79.76
-     - 81.23 / 79.65
+     - 80.59 / 79.16
+     - 80.90 / 80.15
    * - ss_cold
-     - 79.68 / 77.97
-     - 78.87 / 78.85
+     - 79.77 / 78.36
+     - 79.54 / 78.80
    * - ff_hot
-     - 80.22 / 80.69
-     - 78.15 / 78.56
+     - 80.14 / 80.85
+     - 78.97 / 78.32
 
-The worst is 77.97 dB at ss_cold, 85 C and 48 %, under 78 dB.
-``signoff/pending`` lists it as ``duty-cycle``. At ff_hot, 85 C and 52 % the
-figure was 77.71 dB before OTA1's first-stage loads were given their
-headroom.
+The worst is 78.32 dB at ff_hot, 85 C and 52 %. The lowest of four phases
+moves by a few tenths of a dB between runs whose parameters differ in their
+sixth digit, which is the size of the margin at ss_cold, 85 C and 48 % and at
+ff_hot, 85 C and 52 %.
 
 Density against DC input
 ------------------------
@@ -572,52 +576,54 @@ share of ones over cycles 100 to 500.
      - 0.05
      - 0.05000
      - 0.05
-     - 104.7 / 104.6
-     - 577 / 564
+     - 104.7 / 105.3
+     - 577 / 569
    * - -0.6
      - 0.2
      - 0.20002
      - 0.2
-     - 93.7 / 94.3
-     - 242 / 233
+     - 93.7 / 95.0
+     - 242 / 240
    * - -0.3
      - 0.35
      - 0.35003
      - 0.35
-     - 88.6 / 86.0
-     - 110 / 117
+     - 88.6 / 86.1
+     - 110 / 116
    * - 0
      - 0.5
      - 0.50004
      - 0.5
-     - 79.2 / 98.8
-     - 50.8 / 44.9
+     - 79.2 / 54.5
+     - 50.8 / 21.0
    * - +0.3
      - 0.65
      - 0.65003
      - 0.65
-     - 89.0 / 87.8
-     - 110 / 112
+     - 89.0 / 89.7
+     - 110 / 117
    * - +0.6
      - 0.8
      - 0.80001
      - 0.8
-     - 92.9 / 93.5
-     - 240 / 245
+     - 92.9 / 95.2
+     - 240 / 236
    * - +0.9
      - 0.95
      - 0.95000
      - 0.95
-     - 105.4 / 105.0
-     - 565 / 567
+     - 105.4 / 104.6
+     - 565 / 559
 
 Over 400 decisions the density moves in steps of 0.0025. The 1 kOhm source
 lowers the input's gain by about 0.4 % against the DAC path, so each input
 acts slightly smaller than its value (+0.5 V as 0.498 V, with 299.6 ones
 expected in 400), and a run reads one count either side depending on where
 the rare extra decision falls. At 0 V the two settle into different idle
-patterns, see below. The table is from the redrawn integ1. The agreement rows are held
-at +-0.5 V only, where the gaps are those of the results table.
+patterns, see below: the model, started at rest, holds 1010 there. The
+table is from the redrawn integ1 and the model with its share across the
+band. The agreement rows are held at +-0.5 V only, where the gaps are those
+of the results table.
 
 Idle pattern at 0 V
 -------------------
@@ -652,7 +658,9 @@ it enters 001011 too and follows the transistors' decisions for 40 clocks.
 
 On the redrawn integ1 the density sweep's run at 0 V reads x1 and x2 rms of
 79.2 and 50.8 mV, so the transistors settle into another of the cycles
-there. The idle bench was not rerun. Both patterns have a density of exactly
+there. The idle bench was not rerun, nor bench/idle_starts.py with the
+model's share across the band; the model's rows above are from the model
+before it. Both patterns have a density of exactly
 one half. Pure, they put their lines
 at fs/2 and at fs/6 (170.7 kHz) and its harmonics, outside the 4 kHz band.
 What the slips put in band was not measured.
@@ -660,40 +668,84 @@ What the slips put in band was not measured.
 Model against the transistor tone record
 ----------------------------------------
 
-``make tone CORNER=...`` runs the whole modulator on a -6 dBFS tone at bin 9
-of 8192 clocks after 200 to settle (Hann window, noise from bin 2 to bin 32,
-reltol 1e-4, 20 ns step limit), with integ1 extracted (the records below
-are from integ1 before its redraw and were not rerun), and the model without
-injected noise on the same record at 16 evenly spaced tone phases. One short
-record moves by several dB with the phase, so a transistor record is
-consistent with the model when it lies inside the model's range.
+``make tone CORNER=... TONE_AT="--at phase=0,90 ..."`` runs the whole
+modulator on a -6 dBFS tone at bin 9 of 8192 clocks after 200 to settle
+(Hann window, noise from bin 2 to bin 32, reltol 1e-4, 20 ns step limit,
+no device noise) with the redrawn integ1 extracted and the other blocks as
+schematics, and the model without injected noise on the same record at 16
+evenly spaced tone phases from the record's own. bench/tone_summary.py
+gives each corner's power mean of its two records and of the model's 32
+phase records. One short record moves with the tone's phase and the loop's
+starting state by about as much as the model's range, so a record is judged
+against that range, and a corner by the power means.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, circuit
-     - Transistors, dB (HD3, dBc)
+   * - Corner, tone phase
+     - Transistors, dB (HD2 / HD3, dBc)
      - Model at the same phase, dB
      - Model over 16 phases, dB (power mean)
-   * - ff_hot, 85 C, summer before the fix, phase 0
-     - 76.48, review record (-81)
-     -
-     - 75.14 to 79.47 (77.70)
-   * - ff_hot, 85 C, phase 0
-     - 81.46 (-86.0)
-     - 78.77
-     - 78.01 to 81.89 (79.39)
-   * - ff_hot, 85 C, phase 90 degrees
-     - 81.33 (-82.7)
-     - 78.07
-     - 78.01 to 81.89 (79.39)
+   * - ff_hot, 85 C, 0
+     - 80.47 (-92.8 / -83.3)
+     - 78.50
+     - 78.25 to 83.13 (79.46)
+   * - ff_hot, 85 C, 90 degrees
+     - 77.57 (-93.9 / -79.4), below the range
+     - 79.21
+     - 78.25 to 83.13 (79.76)
+   * - ss_cold, -20 C, 0
+     - 78.55 (-91.8 / -81.8)
+     - 80.69
+     - 75.43 to 83.00 (79.10)
+   * - ss_cold, -20 C, 90 degrees
+     - 77.46 (-91.7 / -80.6)
+     - 79.33
+     - 75.43 to 83.00 (79.32)
+   * - ss_cold, 85 C, 0
+     - 77.09 (-88.7 / -88.5), below the range
+     - 79.91
+     - 77.18 to 83.24 (79.23)
+   * - ss_cold, 85 C, 90 degrees
+     - 76.81 (-84.4 / -82.2), below the range
+     - 79.38
+     - 77.18 to 82.85 (79.43)
 
-The first row's transistor figure is the review's, on the summer before the
-fix, and its model range is the present model on that circuit. After the fix
-both transistor records lie inside the model's range and above its figure at
-the same phase, because the model carries OTA1's virtual-ground share of the
-summing node at its 10 Hz value, which is larger than the share in the running
-loop. The records were not repeated at tighter solver settings.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Records' power mean, dB
+     - Model's power mean, dB
+     - Model above the records, dB
+     - Model sndr row there, dB
+     - Margin if the records stand, dB
+   * - ff_hot, 85 C
+     - 78.78
+     - 79.61
+     - 0.83
+     - 79.19
+     - 0.36
+   * - ss_cold, -20 C
+     - 77.97
+     - 79.21
+     - 1.24
+     - 79.50
+     - 0.26
+   * - ss_cold, 85 C
+     - 76.95
+     - 79.33
+     - 2.38
+     - 79.28
+     - -1.10
+
+At all three corners the model reads above the records, the side on which
+the sndr rows, which are the model's, would pass a circuit that misses them.
+At ss_cold and 85 C the difference is over the 1.5 dB that the model is held
+to and would take that corner's margin below zero. The records are at the
+solver settings that read 2.4 dB low at tt before (see the design notes,
+Tone records on the redrawn integ1, for the records at reltol 1e-5 and what
+they show).
 
 Stretch row
 -----------
@@ -705,7 +757,7 @@ The 84 dB stretch row lies beyond this NTF's ideal SQNDR at -6 dBFS.
 gains from 0.70 to 1.80 it gives at most 83.4 dB with a 7 MHz OTA lag and
 83.2 dB with 4 MHz (``highest_sqndr_fu7_db``, ``highest_sqndr_fu4_db``), so
 no tuning of this loop reaches 84 dB before any circuit noise. The model's
-best corner reads 80.31 dB.
+best corner reads 80.69 dB (tt, -20 C).
 
 Limits of what was simulated
 ----------------------------
@@ -715,12 +767,12 @@ Limits of what was simulated
   comparator and the reference, which the loop shapes.
 - The model's blocks are linear. Slew, the comparator's offset and
   metastability, clock jitter and the DAC's edge asymmetry are not in it.
-  OTA1's virtual-ground share of the summing node is carried as its 10 Hz
-  value.
+  The first integrator's leak and summing-node term are real figures, the
+  mean over 100 Hz, 1 kHz and 4 kHz, where they stay within 0.5 %; their
+  course above the band is not followed.
 - The SNDR rows come from the model alone. The transistor spectra are
-  8192-clock records, at tt on the schematic integ1 before the summer change
-  and at ff_hot with integ1 extracted after it, both before integ1's
-  redraw.
+  8192-clock records at ff_hot, 85 C and at ss_cold, -20 C and 85 C, with
+  the redrawn integ1 extracted, two tone phases each, at reltol 1e-4 (above).
 - integ1 is extracted with capacitance only. The other blocks are schematics
   with estimated wire loads, and no layout exists for them.
 - The decimator is timed and routed on sky130hd as a separate block. Its

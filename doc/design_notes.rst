@@ -562,7 +562,9 @@ injected noise reads 78.01 to 81.89 dB over 16 phases of the same record
 (power mean 79.39 dB), 78.77 and 78.07 dB at those two phases, so both
 records lie inside its range and above the model at their phase. The
 model's summing-node share is the 10 Hz value, which is larger than the
-share that the loop's segments show, so the model errs low.
+share that the loop's segments show, so the model errs low. (Measured later
+across the band, the share is flat, and the held bench lacked the DAC nodes'
+part; see Summing-node share across the band.)
 
 Agreement in the modulator bench
 --------------------------------
@@ -853,3 +855,238 @@ ratio. The run-cost ratio of 0.62 (Run costs) is the like-for-like figure.
 
 ``make test`` in a fresh clone with an empty HOME built the model and the
 decimator's object first and passed its 254 tests.
+
+Summing-node share across the band
+----------------------------------
+
+The model bench's second integ1 (bench/model_blocks.spice) no longer has its
+summing node held. The summer drives it, as in the loop, with the DAC's own
+devices on the DAC nodes, its own bias and references, and a comparator as
+the summer's load. Two excitations at 100 Hz, 1 kHz and 4 kHz, one at the
+input and one at the summer's x2 ports, move x1 and the summing node in
+different proportions, so bench/model_parameters.py solves at each frequency
+for both terms of the first integrator's rate error,
+(|gain_in| + |gain_dac|) vg + gain_dac dac = -(leak1 x1 + sum_leak1 sum),
+and averages their real parts over the three frequencies.
+
+The summing node reaches the input by two paths. R1s carries its current
+into x1, where OTA1's finite transconductance turns it into a virtual-ground
+error, and R0 carries its current into the DAC nodes, which the DAC's
+on-resistance and the references' 50 Ohm move by about 1.5e-4 of the
+summing node's voltage (ff_hot, 85 C, in an AC deck of the same circuit that
+is not kept), and Rdac takes that move in like an input. The bench that held
+the summing node had ideal DAC levels and saw only the first path. Per second, from the model bench with integ1 extracted
+(``signoff sim signoff/redsig.toml model --corner tt,ss_cold,ff_hot --at
+temp=-20,27,85``) and from the same bench on the commit before this work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - leak1, held / in band
+     - sum_leak1, held at 10 Hz
+     - sum_leak1, virtual ground alone in band
+     - sum_leak1 with the DAC nodes (share)
+   * - tt, -20 C
+     - 151.2 / 150.6
+     - 47.6
+     - 47.5
+     - 73.4 (1.85e-4)
+   * - tt, 27 C
+     - 160.4 / 159.5
+     - 52.0
+     - 51.8
+     - 79.1 (2.03e-4)
+   * - tt, 85 C
+     - 175.6 / 174.9
+     - 58.3
+     - 58.2
+     - 86.6 (2.30e-4)
+   * - ss_cold, -20 C
+     - 122.2 / 120.7
+     - 36.7
+     - 36.3
+     - 59.6 (1.89e-4)
+   * - ss_cold, 27 C
+     - 127.3 / 126.1
+     - 39.4
+     - 39.1
+     - 63.5 (2.06e-4)
+   * - ss_cold, 85 C
+     - 131.8 / 131.0
+     - 41.9
+     - 41.7
+     - 66.7 (2.23e-4)
+   * - ff_hot, -20 C
+     - 207.0 / 206.7
+     - 68.7
+     - 68.6
+     - 101.3 (1.95e-4)
+   * - ff_hot, 27 C
+     - 227.4 / 226.7
+     - 77.4
+     - 77.2
+     - 112.4 (2.21e-4)
+   * - ff_hot, 85 C
+     - 293.2 / 292.6
+     - 102.0
+     - 101.9
+     - 138.8 (2.82e-4)
+
+The share is the summing-node term over |gain_in| + |gain_dac|. The third
+column is the new bench's solution with the DAC nodes' move left out. Over
+the band the real part of sum_leak1 stays within 0.01 % and that of leak1
+within 0.5 %, so one real figure a corner carries both; the imaginary part of
+the x1 term is OTA1's lag, which the integrator fit already carries. The
+virtual ground's part equals the 10 Hz value within 1.1 %, so R20's reading
+that the 10 Hz share is larger than the share in the running loop does not
+hold. What the model lacked was the DAC nodes' part, 36 to 64 % more, most
+at ss_cold, where OTA1's virtual-ground part is smallest. The model's
+summing-node term is now larger at every corner.
+
+Summer size on the redrawn integ1
+---------------------------------
+
+A lighter summer, every resistor at two thirds (R0 2 MOhm in 8 units of
+l = 250.63 um, R1s 172.9 kOhm, R2s 268.3 kOhm, the summing-node capacitors
+4 um square), was measured in the same bench at ff_hot and 85 C on the
+extracted integ1 (``signoff sim signoff/redsig.toml model --corner ff_hot``
+in a copy of the tree with spice/summer.spice so scaled, not kept): leak1
+343.2 and sum_leak1 207.9 per second, against 292.6 and 138.8 for today's
+summer, both paths growing as the resistors shrink. Its share is half as
+large again, so today's summer stays (R0 3 MOhm, R1s 259 kOhm, R2s
+402 kOhm), with the reason beside its devices. The summing-node capacitors'
+comments give the time constant that the model's block simulation measures,
+1/summer_pole: 6.7 ns at tt, 27 C, 5.2 to 5.4 ns at ff_hot and 8.2 to
+8.6 ns at ss_cold.
+
+Operating points of the model's block bench
+-------------------------------------------
+
+The model's block bench (bench/model_blocks.spice) failed to converge
+directly at most corners. On the commit before this work the logs at
+-20 C and 27 C at every corner, and at tt and 85 C, held 68 stepping
+messages each, and 4 to 17 of each run's operating points (one for every
+analysis) came from ngspice's transient fallback. With nodesets alone, as in
+ota1_ac, the low decision at tt and 27 C still failed every stepping method
+and came
+from an unsettled transient: x1 at -1.78 mV where the high decision gives
++21.08 mV, and the virtual grounds' common modes 11 mV (first) and 38 mV
+(second, against x1's) off, where a settled point stays within 0.4 mV. That
+put the model's offset at -0.95 mV at tt, 27 C, and at 1.06 mV (ff_hot,
+-20 C) and 1.18 mV (ss_cold, 27 C) on the commit before; settled points give
+at most 1.3 uV. Each part of the bench converged on its own with true gmin
+stepping, and the whole did not.
+
+The bench now sets nodesets on the OTA outputs and virtual grounds, OTA1's
+and OTA2's first stages, the bias mirror gates and the comparators' held
+clock buffers, and a 1e12 Ohm shunt on every node (``.option rshunt``),
+which moved x1 by 0.03 % against the stepped solution of the main loop
+alone. Every log at tt, ss_cold and ff_hot at -20 C, 27 C and 85 C now shows
+a direct convergence. model_parameters.py rejects an operating point whose
+first virtual ground's common mode is 5 mV or more from vcm, or whose second
+is as far from x1's. A nodeset inside integ1 names the schematic's
+hierarchy (xi1.xota.d1a), while the extracted cell is flat (xota_d1a), and a
+command bench's deck is not rewritten by signoff as a plain deck is; the Tcl
+that writes the deck gives such a nodeset the flat name when the listed
+cell's netlist has it (bench/model_common.tcl, tests/test_flat_nodesets.py).
+
+ngspice writes its stepping notes to stderr, which the bench's log shares
+with the printed figures, and one note landed inside a printed value
+(``share_x2_1k_x1 = -1.634078Note: Starting dynamic gmin stepping``). The
+parameter reader refused the figure and the run failed, as it should; with
+direct convergence the notes are gone.
+
+Other terms against temperature
+-------------------------------
+
+- The DAC's moment. In a copy of the comparator bench with the DAC nodes
+  saved (not kept), the differential DAC output crosses zero 0.78 to
+  0.90 ns after the falling clock edge at ff_hot, 0.99 to 1.13 ns at tt and
+  1.31 to 1.48 ns at ss_cold, from -20 C to 85 C, with rising and falling
+  crossings within 0.05 ns of each other. The model moves the DAC at the
+  falling edge. The delay is under a tenth of the model's 19.5 ns step, which
+  ``make duty`` moves by a whole step, and temperature moves it by 0.15 ns
+  at most, so it is left out.
+- The OTAs' gain and bandwidth are measured at each corner and temperature
+  by the block simulation and carried as leak1, lag1, leak2 and lag2; the
+  table above and the corner table in the datasheet give them.
+
+Clock duty cycle with the share across the band
+-----------------------------------------------
+
+``make duty`` with the model's new share and settled operating points
+(model, injected noise, the lowest of four tone phases, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 48 %, -20 / 85 C
+     - 52 %, -20 / 85 C
+   * - tt
+     - 80.59 / 79.16
+     - 80.90 / 80.15
+   * - ss_cold
+     - 79.77 / 78.36
+     - 79.54 / 78.80
+   * - ff_hot
+     - 80.14 / 80.85
+     - 78.97 / 78.32
+
+Every figure is at least 78 dB, the lowest 78.32 dB at ff_hot, 85 C and
+52 %, and ``duty-cycle`` has left signoff/pending. ss_cold at 85 C and 48 %,
+77.97 dB after the redraw, reads 78.36 dB, although sum_leak1 there rose from
+42 to 67 per second. One long record's lowest phase moves by several tenths
+of a dB when a parameter moves in its sixth digit (78.36 and 79.09 dB at
+ss_cold, 85 C and 50 % from two runs during this work whose operating points
+differed only so far), which is the size of the margin at two of the twelve
+points (0.36 and 0.32 dB).
+
+Tone records on the redrawn integ1
+----------------------------------
+
+Six transistor records, each the recipe of ``make tone`` (``signoff sim
+bench/tone.toml tone --corner ff_hot --samples 0 --at phase=0,90`` and
+``... --corner ss_cold --samples 0 --at phase=0,90 --at temp=-20,85``, run
+by hand into build/sim/tone_ff_hot and build/sim/tone_ss_cold, then
+``python3 bench/tone_summary.py`` on their run folders), reltol 1e-4 and a
+20 ns step limit, integ1 extracted, the six side by side on this machine's
+8 cores, about 55 minutes each. The model beside each is the final one of
+this work (the share with the DAC nodes, settled operating points). The
+datasheet's tone tables give the figures; in short:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Records, 0 / 90 degrees, dB
+     - Model's range, dB
+     - Power means, records / model, dB
+   * - ff_hot, 85 C
+     - 80.47 / 77.57
+     - 78.25 to 83.13
+     - 78.78 / 79.61
+   * - ss_cold, -20 C
+     - 78.55 / 77.46
+     - 75.43 to 83.00
+     - 77.97 / 79.21
+   * - ss_cold, 85 C
+     - 77.09 / 76.81
+     - 77.18 to 83.24
+     - 76.95 / 79.33
+
+Three records lie inside the model's range and three below it, by 0.68 dB
+(ff_hot, 90 degrees), 0.08 and 0.37 dB (ss_cold, 85 C). The power means lie
+within 1.5 dB at ff_hot (0.83 dB) and at ss_cold, -20 C (1.24 dB), and not
+at ss_cold, 85 C, where the model reads 2.38 dB above the records. The two
+ff_hot records differ by 2.9 dB, as much as the model's own spread, and
+both sit below the records of the review on integ1 before its redraw
+(81.46 and 81.33 dB). At ss_cold, 85 C the harmonics lie 5.4 dB or more
+under the noise and distortion (HD2 -84.4 and -88.7 dBc, HD3 -82.2 and
+-88.5 dBc, against 76.8 and 77.1 dB), so the difference there is a floor in
+the band, not distortion. In the modulator bench the model's x1 and x2 rms
+lie within 3.4 % of the transistors' at every corner. One cause that could
+put a floor in the record is the solver: on an 8192-clock record at tt (kit
+notes) reltol 1e-4 read 77.3 dB where 1e-5 read 79.7 dB. The records at
+reltol 1e-5 below test it.

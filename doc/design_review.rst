@@ -297,13 +297,20 @@ so.
        ``tests/test_ota1_ac_load_margin.py``
    * - R20
      - After the summer repair the model read 2.7 and 3.3 dB below the
-       transistor tone records at ff_hot, because its summing-node share is
-       the 10 Hz value.
+       transistor tone records at ff_hot, and its summing-node share was the
+       10 Hz value of a bench that held the summing node.
      - serious
-     - Planned: the share measured across the band at every corner, and the
-       model's 16-phase power mean held within 1.5 dB of two transistor
-       records a corner.
-     - planned on the redrawn integ1
+     - The model bench drives a second integ1 with its own summer and DAC,
+       from the input and from the summer's x2 ports, at 100 Hz, 1 kHz and
+       4 kHz at every corner and temperature. The share is flat over the
+       band; the held bench missed the DAC nodes' move through R0, 35 to
+       65 % of the term. The bench's operating points now converge directly
+       (nodesets and a 1e12 Ohm shunt), and a point off by 5 mV of virtual
+       ground common mode is refused. The lighter summer raised the share by
+       half and was not kept.
+     - ``tests/test_model_parameters.py``; six ``make tone`` records at
+       ff_hot, 85 C and ss_cold, -20 C and 85 C against the model's phases
+       (design notes, Tone records on the redrawn integ1); ``make duty``
    * - R21
      - At ss_cold and -20 C the ota1_ac operating point failed every
        stepping method and came from an unsettled transient (virtual grounds

@@ -75,14 +75,14 @@ noise analysis.
 
 | Figure | Worst | Limit | Source |
 |---|---|---|---|
-| model SNDR, -6 dBFS at 1007.8 Hz, 4 kHz band, lowest of 4 phases | 78.90 dB (ss_cold, 85 C) | 78 dB | model, parameters from the block simulations, integ1 extracted |
-| model SNDR, stretch row | 78.90 dB | 84 dB, stretch | model; beyond the NTF's ideal SQNDR, see the datasheet |
-| model SNDR at 48 % and 52 % clock duty cycle | 77.97 dB (ss_cold, 85 C, 48 %), unmet, in signoff/pending | 78 dB | model, `make duty` |
+| model SNDR, -6 dBFS at 1007.8 Hz, 4 kHz band, lowest of 4 phases | 78.91 dB (ff_hot, -20 C) | 78 dB | model, parameters from the block simulations, integ1 extracted |
+| model SNDR, stretch row | 78.91 dB | 84 dB, stretch | model; beyond the NTF's ideal SQNDR, see the datasheet |
+| model SNDR at 48 % and 52 % clock duty cycle | 78.32 dB (ff_hot, 85 C, 52 %) | 78 dB | model, `make duty` |
 | bit density error, Vin = +-0.5 V | 0.0025 (ss_cold, -0.5 V) | 0.02 | whole modulator, integ1 extracted |
 | bit density error at typical | 0.00002 (-0.5 V) | 0.02 | whole modulator, integ1 extracted |
 | bit density error, 3 mismatch samples at typical | 0.0025 (-0.5 V, sample 1) | 0.02 | whole modulator, integ1 extracted |
 | model against transistors, bit density | 0.0025 (ss_cold, -0.5 V) | 0.015 | model and whole modulator, modulator bench |
-| model against transistors, x1 and x2 rms | 6.9 % (ff_hot, +0.5 V) and 7.4 % (tt, -0.5 V) | 20 % | model and whole modulator, modulator bench |
+| model against transistors, x1 and x2 rms | 2.9 % (ss_cold, +0.5 V) and 3.4 % (tt, -0.5 V) | 20 % | model and whole modulator, modulator bench |
 | decimator word at cycle 512 | 40 LSB (ff_hot, -0.5 V) | 328 LSB | whole modulator with the RTL in d_cosim |
 | start-up to within 20 mV of vcm | 21.9 us (tt, -0.5 V) | 50 us | whole modulator, integ1 extracted |
 | start-up from OTA outputs at vdd | 18.4 us (ff_hot) | 50 us | whole modulator, integ1 extracted |
@@ -117,8 +117,8 @@ The whole of `.ci/run` on that commit took 11 min 10 s of wall time in a
 clean clone with an empty HOME on this machine's 8 cores (spec checks 468 s,
 faults 188 s), under the 30 minutes that CI aims at. One 520-cycle
 whole-modulator run costs 0.62 of what it cost before the bit's load and the
-integ1 redraw, measured side by side in one sitting. signoff/pending lists
-the model's SNDR at 48 % duty cycle, and `make check` prints that list.
+integ1 redraw, measured side by side in one sitting. signoff/pending is
+empty, and `make check` prints it.
 
 ## Building and checking
 
