@@ -710,42 +710,88 @@ against that range, and a corner by the power means.
      - 76.81 (-84.4 / -82.2), below the range
      - 79.38
      - 77.18 to 82.85 (79.43)
+   * - ff_hot, 85 C, 0, reltol 1e-5
+     - 78.81 (-92.8 / -83.1)
+     - 78.50
+     - 78.25 to 83.13 (79.46)
+   * - ff_hot, 85 C, 90 degrees, reltol 1e-5
+     - 79.05 (-96.1 / -80.8)
+     - 79.21
+     - 78.25 to 83.13 (79.76)
+   * - ss_cold, -20 C, 0, reltol 1e-5
+     - 83.54 (-94.1 / -85.9), above the range
+     - 80.69
+     - 75.43 to 83.00 (79.10)
+   * - ss_cold, -20 C, 90 degrees, reltol 1e-5
+     - 80.36 (-90.6 / -85.7)
+     - 79.33
+     - 75.43 to 83.00 (79.32)
+   * - ss_cold, 85 C, 0, reltol 1e-5
+     - 79.33 (-85.8 / -88.5)
+     - 79.91
+     - 77.18 to 83.24 (79.23)
+   * - ss_cold, 85 C, 90 degrees, reltol 1e-5
+     - 82.15 (-90.4 / -89.2)
+     - 79.38
+     - 77.18 to 82.85 (79.43)
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, reltol
      - Records' power mean, dB
      - Model's power mean, dB
      - Model above the records, dB
      - Model sndr row there, dB
      - Margin if the records stand, dB
-   * - ff_hot, 85 C
+   * - ff_hot, 85 C, 1e-4
      - 78.78
      - 79.61
      - 0.83
      - 79.19
      - 0.36
-   * - ss_cold, -20 C
+   * - ff_hot, 85 C, 1e-5
+     - 78.93
+     - 79.61
+     - 0.68
+     - 79.19
+     - 0.51
+   * - ss_cold, -20 C, 1e-4
      - 77.97
      - 79.21
      - 1.24
      - 79.50
      - 0.26
-   * - ss_cold, 85 C
+   * - ss_cold, -20 C, 1e-5
+     - 81.67
+     - 79.21
+     - -2.46
+     - 79.50
+     - over 1.50, the model below
+   * - ss_cold, 85 C, 1e-4
      - 76.95
      - 79.33
      - 2.38
      - 79.28
      - -1.10
+   * - ss_cold, 85 C, 1e-5
+     - 80.52
+     - 79.33
+     - -1.19
+     - 79.28
+     - over 1.28, the model below
 
-At all three corners the model reads above the records, the side on which
-the sndr rows, which are the model's, would pass a circuit that misses them.
-At ss_cold and 85 C the difference is over the 1.5 dB that the model is held
-to and would take that corner's margin below zero. The records are at the
-solver settings that read 2.4 dB low at tt before (see the design notes,
-Tone records on the redrawn integ1, for the records at reltol 1e-5 and what
-they show).
+At reltol 1e-4 the model reads above the records at all three corners, by
+2.38 dB at ss_cold and 85 C. Tightened to 1e-5 (each record about 100
+minutes of one core), the same records move by -1.7 to +5.3 dB, most of it
+in bins 19 to 32 (2.4 to 4 kHz), where the shaped noise lies: five of the six
+lie inside the model's range and one 0.54 dB above it. The model then reads
+0.68 dB above the records at ff_hot, which takes that corner's sndr margin
+from 1.19 to 0.51 dB, and 1.19 and 2.46 dB below them at ss_cold, 85 C and
+-20 C, the safe side. The solver moves a record by as much as the model
+and the transistors differ, and 1e-6 was not run, so these records do not
+hold the model to 1.5 dB; ``signoff/pending`` keeps ss_cold, -20 C, the one
+corner outside it at 1e-5.
 
 Stretch row
 -----------
@@ -772,7 +818,8 @@ Limits of what was simulated
   course above the band is not followed.
 - The SNDR rows come from the model alone. The transistor spectra are
   8192-clock records at ff_hot, 85 C and at ss_cold, -20 C and 85 C, with
-  the redrawn integ1 extracted, two tone phases each, at reltol 1e-4 (above).
+  the redrawn integ1 extracted, two tone phases each, at reltol 1e-4 and
+  1e-5 (above), which differ from each other by up to 5.3 dB.
 - integ1 is extracted with capacitance only. The other blocks are schematics
   with estimated wire loads, and no layout exists for them.
 - The decimator is timed and routed on sky130hd as a separate block. Its

@@ -1090,3 +1090,42 @@ lie within 3.4 % of the transistors' at every corner. One cause that could
 put a floor in the record is the solver: on an 8192-clock record at tt (kit
 notes) reltol 1e-4 read 77.3 dB where 1e-5 read 79.7 dB. The records at
 reltol 1e-5 below test it.
+
+The same six records at reltol 1e-5 (``--at reltol=1e-5``, into
+build/sim/tone_ff_hot_1e5, tone_ss_cold_1e5 and tone_ss_cold_cold_1e5, side
+by side, 100 to 104 minutes each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Records, 0 / 90 degrees, dB
+     - Inside the model's range
+     - Power means, records / model, dB
+   * - ff_hot, 85 C
+     - 78.81 / 79.05
+     - both
+     - 78.93 / 79.61
+   * - ss_cold, -20 C
+     - 83.54 / 80.36
+     - 90 degrees; 0 lies 0.54 dB above
+     - 81.67 / 79.21
+   * - ss_cold, 85 C
+     - 79.33 / 82.15
+     - both
+     - 80.52 / 79.33
+
+The records moved by -1.7 to +5.3 dB. At 1e-4 their noise in bins 19 to 32
+(2.4 to 4 kHz, where the shaped noise lies) was 1.7 to 3.2 dB above the
+model's at the same phase while bins 2 to 6 were not; at 1e-5 that part fell
+by 1.5 to 5.6 dB. So the 1e-4 records' deficit was mostly the solver's. At
+1e-5 the power means lie within 1.5 dB at ff_hot (the model 0.68 dB above)
+and at ss_cold, 85 C (the model 1.19 dB below), and not at ss_cold, -20 C,
+where the model reads 2.46 dB below, the safe side. The cause there was not
+found: its phase-0 record moved by 5.0 dB between the two solver settings,
+more than the difference, and 1e-6 (some hours a record) was not run, so
+the records are not converged in the solver, and two records of 8192 clocks
+against a model range of 7.6 dB at that corner leave the power mean
+uncertain by about as much. signoff/pending keeps the corner as
+``model-tone-records``. Where the model reads above the records, at ff_hot,
+85 C, the sndr row's margin there shrinks from 1.19 to 0.51 dB.

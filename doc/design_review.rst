@@ -309,8 +309,10 @@ so.
        ground common mode is refused. The lighter summer raised the share by
        half and was not kept.
      - ``tests/test_model_parameters.py``; six ``make tone`` records at
-       ff_hot, 85 C and ss_cold, -20 C and 85 C against the model's phases
-       (design notes, Tone records on the redrawn integ1); ``make duty``
+       ff_hot, 85 C and ss_cold, -20 C and 85 C, at reltol 1e-4 and 1e-5,
+       against the model's phases (design notes, Tone records on the
+       redrawn integ1); ``make duty``. At 1e-5 ss_cold, -20 C lies 2.46 dB
+       beyond the model, in signoff/pending as ``model-tone-records``
    * - R21
      - At ss_cold and -20 C the ota1_ac operating point failed every
        stepping method and came from an unsettled transient (virtual grounds

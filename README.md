@@ -117,8 +117,10 @@ The whole of `.ci/run` on that commit took 11 min 10 s of wall time in a
 clean clone with an empty HOME on this machine's 8 cores (spec checks 468 s,
 faults 188 s), under the 30 minutes that CI aims at. One 520-cycle
 whole-modulator run costs 0.62 of what it cost before the bit's load and the
-integ1 redraw, measured side by side in one sitting. signoff/pending is
-empty, and `make check` prints it.
+integ1 redraw, measured side by side in one sitting. signoff/pending holds
+one project row, the model's power mean at ss_cold and -20 C lying 2.46 dB
+below two transistor tone records (the safe side, but beyond the 1.5 dB it
+is held to), and `make check` prints it.
 
 ## Building and checking
 
