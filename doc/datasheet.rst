@@ -289,11 +289,14 @@ gds=build/layout/integ1.gds -rd png=doc/integ1_layout.png`` after
 Results
 -------
 
-From ``.ci/run`` (``make check``) in a clean clone with an empty HOME, on the
-commit "Notes, review, datasheet and pending: OTA1's loads, the loop-gain
-benches' operating points, the redrawn integ1, run costs and the duty cycle
-after the redraw" (``signoff run signoff/integ1.toml`` and ``signoff run
-signoff/redsig.toml``, both SIGNOFF PASS) at tt (1.8 V, 27 C), ss_cold (ss,
+From ``.ci/run`` (``make check``) in a clean clone with an empty HOME
+(``signoff run signoff/integ1.toml`` and ``signoff run
+signoff/redsig.toml``), on the commit "Notes, review, datasheet and pending:
+OTA1's loads, the loop-gain benches' operating points, the redrawn integ1,
+run costs and the duty cycle after the redraw" for the circuit's rows, and
+on this commit's tree for the model's rows and the model-against-transistor
+rows, which the model's new share moved (design notes, CI on the share
+across the band), at tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
 low). integ1 is simulated as extracted from its layout with capacitance
 only, and the other blocks as schematics with estimated wire loads. The AC

@@ -62,11 +62,14 @@ and closes with a count.
 
 ## Results
 
-From `.ci/run` (`make check`) on the commit "Notes, review, datasheet and
+From `.ci/run` (`make check`) in a clean clone with an empty HOME
+(`signoff run signoff/integ1.toml` and `signoff run signoff/redsig.toml`,
+corners tt, ss_cold and ff_hot), on the commit "Notes, review, datasheet and
 pending: OTA1's loads, the loop-gain benches' operating points, the redrawn
-integ1, run costs and the duty cycle after the redraw", in a clean clone
-with an empty HOME (`signoff run signoff/integ1.toml` and `signoff run
-signoff/redsig.toml`, both SIGNOFF PASS, corners tt, ss_cold and ff_hot).
+integ1, run costs and the duty cycle after the redraw" for the circuit's
+rows, which no later change touches, and on this commit's tree for the
+model's rows and the model-against-transistor rows, which the model's new
+summing-node share moved (design notes, CI on the share across the band).
 integ1 is simulated as extracted from its layout (capacitance only), and
 every other block as its schematic with estimated wire loads. Worst case
 over corners, both DC inputs and both temperature ends where the row has
