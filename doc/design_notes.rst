@@ -1129,3 +1129,18 @@ against a model range of 7.6 dB at that corner leave the power mean
 uncertain by about as much. signoff/pending keeps the corner as
 ``model-tone-records``. Where the model reads above the records, at ff_hot,
 85 C, the sndr row's margin there shrinks from 1.19 to 0.51 dB.
+
+CI on the share across the band
+-------------------------------
+
+The whole of CI (``bash .ci/run`` with an empty HOME in a clean clone of the
+commit "README and datasheet: which CI run each results row comes from",
+with the shared folder beside it) passed in 11 min 45 s of wall time on this
+machine's 8 cores: 265 counted, none failed, integ1 and redsig SIGNOFF PASS
+(redsig's spec checks 543 s, its faults 146 s). The circuit's rows read as on
+the commit before this work. The model's rows read 80.69 / 79.78 dB at tt,
+79.50 / 79.29 dB at ss_cold and 78.91 / 79.19 dB at ff_hot (-20 / 85 C), the
+worst 78.91 dB at ff_hot and -20 C; the agreement rows 0.00253 (density,
+ss_cold, -0.5 V), 2.91 % (x1, ss_cold, +0.5 V) and 3.40 % (x2, tt, -0.5 V),
+against 6.93 % and 7.39 % before; the planted summer fault 69.48 to
+71.40 dB. signoff/pending holds ``model-tone-records``.
