@@ -54,6 +54,14 @@ def figures(bits, tone_bin, lowest_bin, band_bin, signal_half_width=SIGNAL_HALF_
     return result
 
 
+def power_mean(sndr_db):
+    """SNDR of the mean noise and distortion power over records of one tone."""
+    sndr = np.asarray(sndr_db, dtype=float)
+    if sndr.size == 0:
+        raise ValueError("no records")
+    return float(-10.0 * math.log10(np.mean(10.0 ** (-sndr / 10.0))))
+
+
 def phase_summary(results):
     """The lowest record's figures, with the highest SNDR and the power mean over records of other tone phases."""
     if not results:
@@ -63,7 +71,7 @@ def phase_summary(results):
         raise ValueError("a record's SNDR is not a number")
     summary = dict(results[int(np.argmin(sndr))])
     summary["sndr_highest_db"] = float(sndr.max())
-    summary["sndr_power_mean_db"] = float(-10.0 * math.log10(np.mean(10.0 ** (-sndr / 10.0))))
+    summary["sndr_power_mean_db"] = power_mean(sndr)
     summary["phases"] = len(results)
     return summary
 

@@ -12,17 +12,14 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spectrum import power_mean  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 NEEDED = ("transistor_sndr_db", "transistor_phase_deg", "model_same_phase_sndr_db", "model_sndr_lowest_db",
           "model_sndr_highest_db", "model_sndr_power_mean_db")
 PHASE = re.compile(r"_?phase_[-+0-9.eE]+")
 AGREEMENT_DB = 1.5
-
-
-def power_mean(values):
-    if not values:
-        raise ValueError("no records")
-    return -10.0 * math.log10(sum(10.0 ** (-value / 10.0) for value in values) / len(values))
 
 
 def read_run(folder):
