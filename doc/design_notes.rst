@@ -1144,3 +1144,10 @@ worst 78.91 dB at ff_hot and -20 C; the agreement rows 0.00253 (density,
 ss_cold, -0.5 V), 2.91 % (x1, ss_cold, +0.5 V) and 3.40 % (x2, tt, -0.5 V),
 against 6.93 % and 7.39 % before; the planted summer fault 69.48 to
 71.40 dB. signoff/pending holds ``model-tone-records``.
+
+After that run one commit moved the SNDR power mean into bench/spectrum.py
+(``power_mean``), which phase_summary and tone_summary.py now share. The
+whole of CI on that commit ("Power mean of SNDR records in one place: ...")
+in a fresh clone, in the same way, passed in 11 min 6 s: 265 counted, none
+failed, integ1 and redsig SIGNOFF PASS, with the same model rows (worst
+78.908 dB, ff_hot, -20 C).
