@@ -24,12 +24,17 @@ build/model/redsig_model: model/redsig.sv
 modulator: layout model cosim
 	signoff sim $(CONFIG) modulator --corner tt --samples 0 --at vin=0.5,-0.5 --out $(SIM_OUT)/modulator
 
-# magic reads the script from the root and works inside build/layout; stdin
-# is closed so that a script error ends the run instead of waiting at a prompt
+# each script works in build/layout/CELL and writes build/layout/CELL.gds;
+# stdin is closed so that a script error ends the run instead of waiting at a
+# prompt, and the old gds is removed so that such a run leaves none
+DRAWN := integ1 integ2 summer bias comparator dac
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
-	test -s build/layout/integ1.gds
+	for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; exit 1; }; \
+	done
 
 cosim: $(COSIM)
 

@@ -72,10 +72,11 @@ rdacn dacn cm 250k
 cbit bit 0 5f
 
 .control
-save v(clk) v(sp) v(sn) v(inp) v(inn) v(bit) v(bitb) v(xcmp.q) v(xcmp.qb) i(vicmp) i(vrefp) i(vrefn)
+save v(clk) v(sp) v(sn) v(inp) v(inn) v(bit) v(bitb) v(xcmp.q) v(xcmp.qb) v(dacp) v(dacn) i(vicmp) i(vrefp) i(vrefn)
 let tstop = t0 + (ndec - 0.5)*per + 100n
 tran 0.1n $&tstop 0 5n
 .endc
 
 .include $ROOT/bench/comparator_figures.spice
+.include $ROOT/bench/dac_figures.spice
 .end

@@ -1,6 +1,7 @@
 ota2_ac: integ2 loop gain and cmfb loop gain
 
 .include $ROOT/spice/integ1.spice
+.include $ROOT/spice/ota1.spice
 .include $ROOT/spice/integ2.spice
 
 * supply, bias and references

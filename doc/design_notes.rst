@@ -252,7 +252,8 @@ shorted dummies, so the layout keeps real dummies and signoff's LVS is the
 one that counts. In Magic, running ``drc check`` or ``gds write`` before
 ``extract all`` in one session made the res_high_po cells extract with no
 devices, so the script extracts first. ``load`` reads an old .mag from the
-working folder, so the script starts by emptying build/layout.
+working folder, so each script starts by emptying its own folder under
+build/layout.
 
 Run times
 ---------
@@ -1151,3 +1152,144 @@ whole of CI on that commit ("Power mean of SNDR records in one place: ...")
 in a fresh clone, in the same way, passed in 11 min 6 s: 265 counted, none
 failed, integ1 and redsig SIGNOFF PASS, with the same model rows (worst
 78.908 dB, ff_hot, -20 C).
+
+Drawn leaf blocks
+-----------------
+
+integ2, the summer, the bias block, the comparator and the DAC are drawn by
+their own scripts under layout/, which share the drawing procedures in
+layout/common.tcl (the resistor bar array and its nested series links
+included). Figures from ``signoff run signoff/blocks.toml`` on the final
+layouts (capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size, um
+     - MOS extracted / schematic
+     - Wiring, fF
+     - Matching
+   * - integ2
+     - 157.1 x 147.7
+     - 32 / 25
+     - 1113
+     - pair A B B A with end dummies in a tap ring, loads and second stage
+       interdigitated, sinks split by a tap column, R2's 16 units interleaved
+       with two dummies a side, C2 in two stacks of three
+   * - summer
+     - 55.9 x 153.6
+     - 0 / 0
+     - 83
+     - R0, R2s and R1s in one row of 56 bars with two dummies a side, p and
+       n units of each chain alternating, chain ends side by side at the
+       summing node
+   * - bias
+     - 82.5 x 138.6
+     - 19 / 15
+     - 233
+     - NMOS and PMOS units in one row each with end dummies, divider units
+       above and below vcm interleaved
+   * - comparator
+     - 37.2 x 57.0
+     - 51 / 51
+     - 283
+     - two halves mirrored about the vss axis, mirrored nets on tracks of
+       the same index
+   * - dac
+     - 8.5 x 52.0
+     - 4 / 4
+     - 41
+     - legs mirrored about vrefp, both PMOS in one well on vrefp
+
+Three schematics changed so that they could be drawn. R1s, R2s and R0 were
+split into 2, 3 and 23 units of 129 to 134 um (synth/loop.py's UNITS), and
+the bias divider into 10 units a side of 126.11 um, with their totals kept,
+so that no block is 400 um tall. The estimated wire capacitors inside the
+drawn blocks were removed.
+
+Bias mirror at ff_hot
+---------------------
+
+The bias block's new row failed on the schematic: ib1 and ib2 came 4.41 %
+high at tt, 1.49 % at ss_cold and 6.97 % at ff_hot, against at most 5 %.
+The 2 uA NMOS mirror's drain sits at vdd minus the PMOS diode's vsg (1.47 V
+at ff_hot, 85 C) while its diode sits at 0.57 V, and the PMOS outputs sit at
+vdd minus the OTA's bias diode, so both mirrors gain; at ff_hot the NMOS
+mirror gave 4.6 % and the PMOS 2.3 %. Units of l = 8 gave 4.89 % and l = 16
+4.86 %, so longer devices were no cure. Fix: a cascode diode (nfet_01v8_lvt,
+5 uA) on the input units and a cascode of the same density on the mirror,
+so the units' drains sit together. The row now reads 0.40 to 2.34 % over the
+corners at -20 and 85 C. The ibias pin rises to 1.32 V at ss_cold, -20 C
+(0.57 V before), which leaves 0.30 V for the current source that feeds it.
+
+Summing-node wiring
+-------------------
+
+The first drawn summer linked consecutive units of each chain by metal2
+tracks across the array. Its extraction put 4 to 7.6 fF on every inner node
+and 11 to 12 fF on sump and sumn, and the summing-node time constant rose
+from 6.7 ns (schematic, tt) to 10.6 to 11.2 ns at tt and 13.0 to 13.8 ns at
+ss_cold, against at most 12 ns. Fix: the units of a chain sit side by side
+with nested metal1 links, and all chain ends meet at the summing node; inner
+nodes carry at most 2 fF and sump and sumn 6.5 and 6.2 fF. The row reads
+6.4 to 10.1 ns with the comparator extracted as its load.
+
+Comparator offset after drawing
+-------------------------------
+
+The first drawn comparator decided every -0.2 mV input of the comparator
+bench high at tt and ff_hot at -20 C (4 errors in 28), and right at the
+other four points. The tail's metal3 tracks stopped at their own links, so
+the latp link crossed both and the latn link neither (0.469 against 0.315
+fF). Fix: the tail tracks run one pitch past the latn link (0.454 against
+0.470 fF), and the bench reads 0 errors and 28 decisions at every corner at
+-20 and 85 C. A small offset is left: at tt and -20 C the decision flips
+between -0.2 and -0.1 mV, from the tail's gate stub, which only one half
+has (xn to ck 1.22 fF against 1.12 fF for xp). The loop's integrators
+suppress an offset of that size at the comparator, so it was left.
+
+Run costs with every block drawn
+--------------------------------
+
+One 520-cycle run of the modulator deck at tt and Vin = +0.5 V with
+``rusage all`` after the transient (``make cost`` here, its recipe by hand in
+the two older worktrees), the three at once on this machine's 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn
+     - MOS instances in the run
+     - Timepoints
+     - Analysis time, s
+     - Device evaluation, s
+     - Ratio
+   * - first integ1 ("CI time of the run on the final docs commit")
+     - 204
+     - 141,473
+     - 286.1
+     - 197.0
+     - 1
+   * - redrawn integ1 alone ("Loop-gain benches: nodesets on the bias
+       block's mirror gates too")
+     - 132
+     - 139,428
+     - 168.6
+     - 112.5
+     - 0.59
+   * - every leaf block
+     - 145
+     - 142,289
+     - 207.4
+     - 132.7
+     - 0.73
+
+Drawing the other blocks added 13 MOS instances (7 in OTA2, its pair's two
+dummies and split fingers, and 6 in the bias block, its two cascodes and four
+dummies) and their wiring capacitors, and cost 1.23 times the run with integ1 alone drawn. The plan's
+aim of about half the first run's cost is not reached; ``run-cost`` stands
+in signoff/pending with these figures. Density, x1 and x2 rms, power and
+word read 0.75005, 91.3 mV, 193.8 mV, 157.8 uW and 33 LSB with every block
+drawn, against 0.75002, 93.0 mV, 188.7 mV, 159.3 uW and 34 LSB.
+

@@ -8,8 +8,6 @@ xckan ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xckap ckb clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, light load on the pin
 xckbn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail, resets and flip-flop
 xckbp ck ckb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives tail, resets and flip-flop
-cwck ck vss 5f $ wire
-cwckb ckb vss 3f $ wire
 
 * strongarm, latn falls when inp is above inn
 xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast regeneration
@@ -23,8 +21,6 @@ xrln latn ck vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xrlp latp ck vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset in half a period, small
 xrxn xn ck vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair drains, no memory
 xrxp xp ck vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair drains, no memory
-cwlatn latn vss 2f $ wire
-cwlatp latp vss 2f $ wire
 
 * Buffer latn and latp twice before the sr latch. A nand input loads them by an
 * amount that depends on the stored decision, which gave the comparator a
@@ -77,7 +73,5 @@ xobn bit s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xobp bit s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 50 fF of dac gates and flip-flop
 xobbn bitb s1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 45 fF of dac gates
 xobbp bitb s1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 45 fF of dac gates
-cwbit bit vss 5f $ wire
-cwbitb bitb vss 5f $ wire
 
 .ends comparator

@@ -53,8 +53,4 @@ xmcm1 cmo cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xmcm2 cmo cb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 1 uA into the tail control
 xmcd cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA diode, fast pole on cmo
 
-cwd1a d1a vss 5f $ wire
-cwd1b d1b vss 5f $ wire
-cwoutp outp vss 10f $ wire
-cwoutn outn vss 10f $ wire
 .ends ota2

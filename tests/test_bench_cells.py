@@ -82,6 +82,8 @@ def test_block_dropped_from_a_bench_fails():
 def test_block_dropped_from_the_library_fails():
     text, count = re.subn(r'(\[library\]\ncells = \[[^\]]*)"dac", ', r"\1", CONFIG.read_text())
     assert count == 1
+    text, count = re.subn(r'\[\[cell\]\]\nname = "dac"\n[^\[]*', "", text)
+    assert count == 1
     assert missing_cells(text, leaf_blocks(TOP.read_text())) == [("library", "dac")]
 
 
@@ -117,3 +119,59 @@ def test_command_decks_keep_cells_that_the_netlist_lacks():
     deck = expanded("bench/modulator.spice", ["integ1"])
     assert (included(deck, "integ1"), included(deck, "integ2")) == (0, 1)
     assert included(expanded("bench/model_blocks.spice", []), "integ2") == 1
+
+
+def drawn_blocks(folder=ROOT / "layout"):
+    """Cells that a script under layout/ draws; common.tcl holds the shared procedures."""
+    cells = sorted(path.stem for path in Path(folder).glob("*.tcl") if path.stem != "common")
+    if not cells:
+        raise ValueError(f"no layout script in {folder}")
+    return cells
+
+
+def layouts(config_text):
+    """Cell name to layout path, from the library default and the [[cell]] entries."""
+    config = tomllib.loads(config_text)
+    library = config.get("library", {})
+    found = {name: library.get("layout", "").replace("{cell}", name) for name in library.get("cells", [])}
+    for cell in config.get("cell", []):
+        found[cell["name"]] = cell.get("layout", library.get("layout", "")).replace("{cell}", cell["name"])
+    return {name: path for name, path in found.items() if path}
+
+
+def unextracted(config_text, drawn):
+    found = layouts(config_text)
+    return [cell for cell in drawn if found.get(cell) != f"build/layout/{cell}.gds"]
+
+
+def made(makefile_text):
+    match = re.search(r"(?m)^DRAWN := (.*)$", makefile_text)
+    if match is None:
+        raise ValueError("no DRAWN list in the Makefile")
+    return sorted(match[1].split())
+
+
+def test_every_drawn_block_is_simulated_extracted():
+    assert unextracted(CONFIG.read_text(), drawn_blocks()) == []
+
+
+def test_every_drawn_block_is_checked_once():
+    checked = [cell for name in ("integ1", "blocks") for cell in layouts((ROOT / "signoff" / f"{name}.toml").read_text())]
+    assert sorted(checked) == drawn_blocks()
+
+
+def test_make_layout_runs_every_script():
+    assert made((ROOT / "Makefile").read_text()) == drawn_blocks()
+
+
+def test_drawn_block_left_schematic_fails():
+    text, count = re.subn(r'(name = "summer"\n[^\[]*?)layout = "[^"]*"\n', r"\1", CONFIG.read_text())
+    assert count == 1
+    assert unextracted(text, drawn_blocks()) == ["summer"]
+
+
+def test_no_layout_script_fails(tmp_path):
+    with pytest.raises(ValueError):
+        drawn_blocks(tmp_path)
+    with pytest.raises(ValueError):
+        made("layout:\n\tmagic\n")

@@ -123,3 +123,26 @@ def test_garbled_netlist_fails(tmp_path):
         chain_resistance({}, "xrin")
     with pytest.raises(FileNotFoundError):
         kit_devices(tmp_path / "missing.spice")
+
+
+def bench_ratios(path):
+    match = re.search(r"(?m)^\.param ratio1=(\S+) ratio2=(\S+)$", Path(path).read_text())
+    if match is None:
+        raise ValueError(f"{path}: no ratio1 and ratio2")
+    return float(match[1]), float(match[2])
+
+
+def test_summer_bench_holds_the_synthesis_ratios(figures):
+    ratio1, ratio2 = bench_ratios(ROOT / "bench" / "summer.spice")
+    assert ratio1 == pytest.approx(figures["r0_ohm"] / figures["r1s_ohm"], rel=1e-4)
+    assert ratio2 == pytest.approx(figures["r0_ohm"] / figures["r2s_ohm"], rel=1e-4)
+
+
+def test_summer_bench_ratios_missing_or_swapped_fail(figures, tmp_path):
+    deck = tmp_path / "summer.spice"
+    deck.write_text(".param ratio1=7.45494 ratio2=11.5857\n")
+    ratio1, ratio2 = bench_ratios(deck)
+    assert ratio1 != pytest.approx(figures["r0_ohm"] / figures["r1s_ohm"], rel=1e-4)
+    deck.write_text(".param ratio1=11.5857\n")
+    with pytest.raises(ValueError):
+        bench_ratios(deck)
