@@ -40,6 +40,7 @@ rf2n vg2n x2n 4meg
 .nodeset v(xi1.xota.d1a)={vdd-0.62} v(xi1.xota.d1b)={vdd-0.62}
 .nodeset v(xi2.xota.d1a)={vdd-0.62} v(xi2.xota.d1b)={vdd-0.62}
 .nodeset v(ib1)=0.6 v(ib2)=0.6
+.nodeset v(ibias)=1.25 v(xbias.nb)=0.65 v(xbias.nm)=0.65 v(xbias.pref)={vdd-0.75}
 
 .include $ROOT/bench/bias_figures.spice
 .end

@@ -41,6 +41,7 @@ rf2n vg2n x2n 4meg noisy=0
 .nodeset v(xi2.xota.d1a)={vdd-0.62} v(xi2.xota.d1b)={vdd-0.62}
 .nodeset v(xcomp.ck)=0 v(xcomp.ckb)={vdd} v(xwcomp.ck)=0 v(xwcomp.ckb)={vdd}
 .nodeset v(ib1)=0.6 v(ib2)=0.6
+.nodeset v(ibias)=1.25 v(xbias.nb)=0.65 v(xbias.nm)=0.65 v(xbias.pref)={vdd-0.75}
 
 * summer and comparator as loads
 xsum x1p x1n x2p x2n dacp dacn sump sumn vss summer
@@ -96,6 +97,7 @@ xpcomp psump psumn clk pbit_out pbitb_out vdd vss comparator
 .nodeset v(xp2.xota.d1a)={vdd-0.62} v(xp2.xota.d1b)={vdd-0.62}
 .nodeset v(xpcomp.ck)=0 v(xpcomp.ckb)={vdd}
 .nodeset v(pib1)=0.6 v(pib2)=0.6
+.nodeset v(pibias)=1.25 v(xpbias.nb)=0.65 v(xpbias.nm)=0.65 v(xpbias.pref)={vdd-0.75}
 
 * A shunt of 1e12 ohm on every node lets each operating point converge
 * directly. Without it the held low decision at tt and 27 C failed every

@@ -51,9 +51,9 @@ rf2n vg2n x2n 4meg noisy=0
 * Newton alone converges only from near the answer, so every analysis starts
 * from the ota outputs at vcm, the virtual grounds at the input and the first
 * stages at a second-stage gate voltage below vdd, the mirror gates from the
-* bias block near an nmos diode's vgs, and the held clock's buffer in its
-* state. Without them ss_cold at -20 C took the op from a transient that had
-* not settled.
+* bias block near an nmos diode's vgs with its cascoded input two gates up,
+* and the held clock's buffer in its state. Without them ss_cold at -20 C
+* took the op from a transient that had not settled.
 .nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
 .nodeset v(vgp)=0.9 v(vgn)=0.9 v(vg2p)=0.9 v(vg2n)=0.9
 .nodeset v(xi1.xota.d1a)={vdd-0.62} v(xi1.xota.d1b)={vdd-0.62}
@@ -64,6 +64,8 @@ vclk clk_source 0 0
 rclk clk_source clk 50
 .nodeset v(xcomp.ck)=0 v(xcomp.ckb)={vdd}
 .nodeset v(ib1)=0.6 v(ib2)=0.6 v(ib3)=0.6
+.nodeset v(ibias)=1.25 v(xbias.nb)=0.65 v(xbias.nm)=0.65 v(xbias.pref)={vdd-0.75}
+.nodeset v(ibias2)=1.25 v(xbias2.nb)=0.65 v(xbias2.nm)=0.65 v(xbias2.pref)={vdd-0.75}
 
 * ota1 alone for its own input noise
 * inn follows outp only at dc, so the ota runs open loop above a fraction of a hertz

@@ -1223,6 +1223,19 @@ so the units' drains sit together. The row now reads 0.40 to 2.34 % over the
 corners at -20 and 85 C. The ibias pin rises to 1.32 V at ss_cold, -20 C
 (0.57 V before), which leaves 0.30 V for the current source that feeds it.
 
+The first CI run with the cascoded bias block (on "integ2, summer, bias,
+comparator and DAC drawn in Magic ...") failed: the model's block bench found
+no operating point by gmin or source stepping at tt and ff_hot at -20 C and
+at ss_cold, and the transient fallback left the integrators off their point,
+so the model and modulator benches stopped at ss_cold (-20 C and +0.5 V) and
+the summer fault could not be judged. The loop-gain benches took the same
+fallback at ff_hot, -20 C and ss_cold, 85 C. The nodesets put the bias
+block's mirror gates near an NMOS diode's vgs but left the ibias pin, now two
+gates up, at zero. Fix: nodesets on the ibias pin (1.25 V), the cascodes'
+sources and the PMOS diode in every bench that holds a bias block; every
+operating point of ota1_ac, ota2_ac and the model's block bench at those
+points now converges directly, with the same figures.
+
 Summing-node wiring
 -------------------
 

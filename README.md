@@ -11,32 +11,39 @@ node restores the specified loop with that delay. Every analog block is fully
 differential around a 0.9 V common mode.
 
 ```
- ┌──────── integ1, drawn in Magic ────────┐
- vinp/vinn ──1k── Rin ──┐                 │                        ┌── R1s ──┐
-                        ├─ OTA1 + C1 ── x1 ──┬── R2 ─ OTA2 + C2 ── x2 ── R2s ──┼── sump/sumn ── comparator ── bit
-               Rdac ────┘                 │  └────────────────────────────────┤   (StrongARM, SR latch,
- └──────────────▲─────────────────────────┘                          R0 ─────┘    falling-edge flip-flop)
-                └──────────── dacp/dacn ◄── dac (vrefp/vrefn rails) ◄───────────────────────────────── bit
- ibias ── bias ── OTA currents, vcm                                   bit ── sinc3 ── data[15:0], valid
+             ┌─────── integ1 ───────┐        ┌── integ2 ──┐        ┌── summer ──┐
+ vinp/vinn ──┤ Rin ──┐              │   x1   │            │   x2   │            │ sump/sumn
+ 1k each leg │       ├─ OTA1 ── C1  ├───┬───►┤ R2 ─ OTA2  ├───────►┤ R2s        ├─────────┐
+             │ Rdac ─┘              │   └───────────────────────────►┤ R1s     R0 │         │
+             └───▲──────────────────┘                                └────▲───────┘         │
+                 │ dacp/dacn                                              │ dacp/dacn       │
+ vrefp/vrefn ──► dac ◄───────────── bit ◄── comparator ◄──────────────────┼─────────────────┘
+                  └───────────────────────────────────────────────────────┘
+                                  StrongARM, SR latch, flip-flop on the falling clk edge
+ ibias ──► bias ──► OTA bias currents, vcm              bit ──► sinc3 ──► data[15:0], valid
 ```
+
+Every analog leaf block (integ1, integ2, summer, comparator, dac, bias) is
+drawn by its own Magic script under layout/ and simulated after extraction.
 
 | Cell | File | Contents |
 |---|---|---|
 | redsig | spice/redsig.spice | top level |
 | integ1 | spice/integ1.spice, layout/integ1.tcl | OTA1, Rin and Rdac (8 res_high_po 1.41 um units a leg, in one interleaved array), C1 (12 MIM units a side, common centroid); the drawn core |
 | ota1 | spice/ota1.spice | two-stage Miller OTA, NMOS input pair in a common-centroid quad, resistive-sense CMFB on the tail |
-| integ2 | spice/integ2.spice | OTA2, R2, C2 |
+| integ2 | spice/integ2.spice, layout/integ2.tcl | OTA2, R2 (8 res_high_po 0.69 um units a leg, interleaved), C2 (3 MIM units a side) |
 | ota2 | spice/ota2.spice | OTA1's circuit, smaller |
-| summer | spice/summer.spice | R1s, R2s and R0 into the comparator input |
-| comparator | spice/comparator.spice | clock buffer, StrongARM, NAND SR latch, flip-flop on the falling edge with a differential slave |
-| dac | spice/dac.spice | two inverters on vrefp and vrefn, PMOS wells on vrefp |
-| bias | spice/bias.spice | mirror tree from ibias, vcm divider from the references |
+| summer | spice/summer.spice, layout/summer.tcl | R1s, R2s and R0 (2, 3 and 23 res_high_po 0.35 um units a side, in one interleaved row) into the comparator input |
+| comparator | spice/comparator.spice, layout/comparator.tcl | clock buffer, StrongARM, NAND SR latch, flip-flop on the falling edge with a differential slave |
+| dac | spice/dac.spice, layout/dac.tcl | two inverters on vrefp and vrefn, PMOS wells on vrefp |
+| bias | spice/bias.spice, layout/bias.tcl | cascoded mirror tree from ibias, vcm divider from the references |
 | sinc3 | rtl/sinc3.sv, flow/ | Hogenauer sinc3 decimator by 128, 22-bit registers, rounded and saturated 16-bit words |
 | model | model/redsig.sv | real-number model of the loop in Verilator, parameters from each corner's block simulations |
 
 The loop synthesis is in synth/loop.py, the benches in bench/ (the modulator,
 model and logic benches as Tcl scripts), the decimator's testbenches in
-tb/, its OpenROAD flow in flow/, the layout script in layout/, and the
+tb/, its OpenROAD flow in flow/, the layout scripts in layout/ (with their
+shared procedures in layout/common.tcl), and the
 datasheet, design review and design notes in doc/.
 Every resistor and capacitor uses a width and unit size that the kit's Magic
 generators draw, so the schematics match what is drawn.
@@ -55,7 +62,7 @@ make check
 ```
 
 `make` runs the loop synthesis, builds the model, the decimator's Icarus
-object and the integ1 layout, and simulates the whole modulator at tt for
+object and the six block layouts, and simulates the whole modulator at tt for
 Vin = +-0.5 V. `make check` starts the unit tests and every sign-off
 configuration in signoff/ at once, prints their logs and signoff/pending,
 and closes with a count.
@@ -129,11 +136,11 @@ is held to), and `make check` prints it.
 
 | Command | What it does |
 |---|---|
-| `make` | loop synthesis, the model, the decimator's Icarus object, the integ1 layout, then the whole modulator at tt for Vin = +-0.5 V |
-| `make layout` | runs layout/integ1.tcl in Magic and writes build/layout/integ1.gds |
+| `make` | loop synthesis, the model, the decimator's Icarus object, the block layouts, then the whole modulator at tt for Vin = +-0.5 V |
+| `make layout` | runs each block's script under layout/ in Magic and writes build/layout/CELL.gds |
 | `make model` | builds the real-number model in Verilator |
 | `make test` | builds the model and the decimator's Icarus object, then runs the unit tests (pytest) |
-| `make check` | the unit tests and `signoff run` on every configuration in signoff/ (integ1.toml, redsig.toml) at once, then the pending list and a closing count |
+| `make check` | the unit tests and `signoff run` on every configuration in signoff/ (integ1.toml, blocks.toml, redsig.toml) at once, then the pending list and a closing count |
 | `make duty` | the model at 48 % and 52 % clock duty cycle at every corner (outside CI) |
 | `make levels` | the model's SNDR against input level at tt (outside CI) |
 | `make plots` | the level sweep and the model at every corner, then the datasheet's plots and corner table (outside CI) |
