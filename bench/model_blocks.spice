@@ -108,6 +108,11 @@ xpcomp psump psumn clk pbit_out pbitb_out vdd vss comparator
 .control
 save all
 
+* Where Newton and both stepping methods fail, ngspice falls back on a
+* transient of 10 us, far short of the bench resistors' 49 us across c1, and
+* the integrators stayed off their point at tt, -20 C. 3 ms settles them.
+optran 1 1 1 10u 3m 0
+
 * dc gains from the input and from the dac nodes, both excitations at 1 mhz
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = 0.5

@@ -246,16 +246,24 @@ Components
      - cap_mim_m3_1, 12 units of 28.35 um square, common centroid
    * - R2
      - 500 kOhm a leg
-     - res_high_po 0.69 um, 8 units of l = 131.59 um
+     - res_high_po 0.69 um, 8 units of l = 131.59 um, one interleaved array
    * - C2
      - 4.17 pF a side
      - cap_mim_m3_1, 3 units of 26.2 um square
    * - R1s, R2s, R0
      - 259 kOhm, 402 kOhm, 3 MOhm
-     - res_high_po 0.35 um, R0 in 8 units
+     - res_high_po 0.35 um, 2, 3 and 23 units of l = 129.16, 133.85 and
+       130.13 um, one interleaved row
    * - summing-node capacitors
      - 24 fF a side
      - cap_mim_m3_1, 3.3 um square
+   * - vcm divider
+     - 600 kOhm a side
+     - res_high_po 0.69 um, 10 units of l = 126.11 um a side, interleaved
+   * - bias currents
+     - 2 uA into each OTA from 5 uA at ibias
+     - NMOS and PMOS units of 4/4 um, the NMOS input and its 2 uA mirror
+       cascoded by nfet_01v8_lvt
 
 Rin stays above 208 kOhm at the low corner and -20 C, so the 1 kOhm source
 moves the gain by less than 0.48 %. The x1 and x2 swings are sized to 0.54 V
@@ -285,6 +293,58 @@ edges of the arrays.
 The picture is made by ``klayout -zz -r doc/layout_png.py -rd
 gds=build/layout/integ1.gds -rd png=doc/integ1_layout.png`` after
 ``make layout``.
+
+The other leaf blocks are drawn the same way, each by its own script, and
+signed off on their own rows by ``signoff run signoff/blocks.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size, um
+     - Area, um2
+     - MOS instances
+     - Drawn as
+   * - integ2
+     - 157.1 x 147.7
+     - 23,230
+     - 32
+     - OTA2 as OTA1 (pair A B B A with end dummies, loads and second stage
+       interdigitated, sinks split by a tap column), R2's 16 units
+       interleaved with dummies, C2 in two stacks of three units
+   * - summer
+     - 55.9 x 153.6
+     - 8,601
+     - 0
+     - R0, R2s and R1s in one row of bars with dummies, the two sides'
+       units alternating, every chain ending at the summing node
+   * - bias
+     - 82.5 x 138.6
+     - 11,456
+     - 19
+     - NMOS and PMOS units each in one row with end dummies, the vcm
+       divider's units above and below vcm interleaved
+   * - comparator
+     - 37.2 x 57.0
+     - 2,120
+     - 51
+     - two halves mirrored about the vss axis, so bit and bitb and every
+       pair of latch nodes see equal wiring
+   * - dac
+     - 8.5 x 52.0
+     - 442
+     - 4
+     - legs mirrored about vrefp, both PMOS in one well on vrefp
+
+Every port is a labelled metal pin on the block's edge, apart from integ1's
+cmo, cmi, vcm and ib. integ2, the summer, the bias block, the comparator and
+the DAC, from west to east:
+
+.. image:: blocks_layout.png
+   :width: 600
+
+The picture is made by the same script with the five GDS files, separated by
+commas, as ``gds``.
 
 Results
 -------

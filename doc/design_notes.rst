@@ -1233,8 +1233,15 @@ fallback at ff_hot, -20 C and ss_cold, 85 C. The nodesets put the bias
 block's mirror gates near an NMOS diode's vgs but left the ibias pin, now two
 gates up, at zero. Fix: nodesets on the ibias pin (1.25 V), the cascodes'
 sources and the PMOS diode in every bench that holds a bias block; every
-operating point of ota1_ac, ota2_ac and the model's block bench at those
-points now converges directly, with the same figures.
+operating point of ota1_ac and ota2_ac at those points now converges
+directly, with the same figures. The second CI run still failed at tt,
+-20 C, where the model's block bench found no direct point, with or without
+those nodesets, while without the 1e12 Ohm shunt tt at 27 C failed instead.
+Fix: ngspice's transient fallback (optran) runs for 3 ms instead of 10 us,
+60 times the slowest bench time constant; at tt, -20 C its point lies within
+0.05 mV of the direct one found without the shunt (x1 23.750 against
+23.751 mV), and the block bench's check of the virtual grounds still
+guards every point.
 
 Summing-node wiring
 -------------------
